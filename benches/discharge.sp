@@ -1,0 +1,113 @@
+Lunboost discharge stack from 4.16 V to ground
+
+* supply and discharge request
+VSUP vsup 0 {vdd}
+RSUP vsup vdd 1
+VREQ request 0 PWL(0 {vdd} 500n {vdd} 501n 0)
+XREQ dischg request vdd 0 sg13g2_inv_1
+
+* divider and stack
+XDIV vout t3 t2 fb 0 cp_divider
+XDIS vout t3 t2 fb dischg vdd 0 cp_discharge
+
+* 20 pF load plus the core capacitance that follows VOUT down
+XLOAD vout 0 cap_cmim w=57.735e-6 l=57.735e-6 m=4 ic=4.16
+XCORE vout 0 cap_cmim w=57.735e-6 l=57.735e-6 m=5 ic=4.16
+
+* divider current, own copy on a fixed 4.16 V
+VTOP top 0 4.16
+XDIVI top t3i t2i fbi 0 cp_divider
+
+* preset held through the operating point. uic would leave the stack nodes floating, and cap_cmim hides its plate behind a series resistor
+.ic v(vout)=4.16 v(t3)=3.12 v(t2)=2.08 v(fb)=1.04 v(xdis.n4)=4.06 v(xdis.n3)=3.06 v(xdis.n2)=2.04 v(xdis.n1)=1.02
++ v(xdiv.xc4.1)=4.16 v(xdiv.xc3.1)=3.12 v(xdiv.xc2.1)=2.08 v(xdiv.xc1.1)=1.04
++ v(top)=4.16 v(t3i)=3.12 v(t2i)=2.08 v(fbi)=1.04
++ v(xdivi.xc4.1)=4.16 v(xdivi.xc3.1)=3.12 v(xdivi.xc2.1)=2.08 v(xdivi.xc1.1)=1.04
+
+.control
+set num_threads=1
+save vout t3 t2 fb dischg xdis.soft xdis.n1 xdis.n2 xdis.n3 xdis.n4 vtop#branch
+tran 5n 20.5u
+
+let itop = -vtop#branch*1e6
+meas tran idiv_ua avg itop from=10u to=20u
+meas tran vout_final_v find v(vout) at=20.5u
+let vhalf = 0.5*vecmax(v(dischg))
+meas tran t_discharge trig v(dischg) val=$&vhalf rise=1 targ v(vout) val=0.2 fall=1
+let t_discharge_us = t_discharge*1e6
+
+* terminal pairs of the stack with bulk on source, upper devices first
+let n1 = v(xdis.n1)
+let n2 = v(xdis.n2)
+let n3 = v(xdis.n3)
+let n4 = v(xdis.n4)
+let soft = v(xdis.soft)
+let vmax_upper_v = vecmax(abs(n2-n1))
+let pairs = vecmax(abs(v(fb)-n1))
+if pairs > vmax_upper_v
+  let vmax_upper_v = pairs
+end
+let pairs = vecmax(abs(v(fb)-n2))
+if pairs > vmax_upper_v
+  let vmax_upper_v = pairs
+end
+let pairs = vecmax(abs(n3-n2))
+if pairs > vmax_upper_v
+  let vmax_upper_v = pairs
+end
+let pairs = vecmax(abs(v(t2)-n2))
+if pairs > vmax_upper_v
+  let vmax_upper_v = pairs
+end
+let pairs = vecmax(abs(v(t2)-n3))
+if pairs > vmax_upper_v
+  let vmax_upper_v = pairs
+end
+let pairs = vecmax(abs(n4-n3))
+if pairs > vmax_upper_v
+  let vmax_upper_v = pairs
+end
+let pairs = vecmax(abs(v(t3)-n3))
+if pairs > vmax_upper_v
+  let vmax_upper_v = pairs
+end
+let pairs = vecmax(abs(v(t3)-n4))
+if pairs > vmax_upper_v
+  let vmax_upper_v = pairs
+end
+let pairs = vecmax(abs(v(vout)-n4))
+if pairs > vmax_upper_v
+  let vmax_upper_v = pairs
+end
+let pairs = vecmax(abs(v(vout)-v(t3)))
+if pairs > vmax_upper_v
+  let vmax_upper_v = pairs
+end
+
+let vmax_stack_v = vmax_upper_v
+let pairs = vecmax(abs(soft-n1))
+if pairs > vmax_stack_v
+  let vmax_stack_v = pairs
+end
+let pairs = vecmax(abs(soft))
+if pairs > vmax_stack_v
+  let vmax_stack_v = pairs
+end
+let pairs = vecmax(abs(n1))
+if pairs > vmax_stack_v
+  let vmax_stack_v = pairs
+end
+
+if abs(v(vout)[0] - 4.16) > 0.01
+  echo preset of VOUT was lost
+  quit
+end
+
+print vout_final_v
+print vmax_stack_v
+print vmax_upper_v
+print idiv_ua
+print t_discharge_us
+rusage
+.endc
+.end

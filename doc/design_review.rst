@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a case worked through the plan that failed, with the fix taken and the test or run that covers it. A second set of cases (S1 to S3) was found later by reading the plan, and each was then run on the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - At 1.32 V with drivers on VDD, a receiving node sits the per-stage excess below its stage input while its NMOS gate rises by the full swing, so the NMOS sees 1.5 to 1.9 V. Slow edges cannot help in stages 2 to 5.
+     - serious
+     - Main and auxiliary drivers run from VRAIL, regulated to VREF (cp_rail). The swing is then 0.98 V at every supply and the excess at most 0.44 V in regulation.
+     - stress bench at 1.32 V, every corner, peaks per device group and per stage
+   * - R2
+     - An auxiliary kick that lands after the main edge leaves the giving PMOS off during the edge, so the receiver cannot track and the kick adds to the residual, 1.55 to 1.9 V.
+     - serious
+     - The auxiliary fall starts once the main phase has passed its mid-point and is no faster than the main edge. Cs gives a kick of 0.70 to 0.80 of the rail with the auxiliary node's own load counted.
+     - stress bench (PMOS and auxiliary groups), timing bench at each corner
+   * - R3
+     - With the Metal5 bottom plate on the driver, each pumped node carries only 25 to 40 fF, so the coupling ratio is 0.98 and the swing from VDD alone would be 1.29 V at 1.32 V.
+     - serious
+     - Covered by the 1.0 V rail. Every budget takes a coupling ratio of 0.98.
+     - stress bench
+   * - R4
+     - Discharge with stack gates on the divider taps only: the upper devices become source followers and the top one holds a quarter of VOUT plus Vgs. Below about four thresholds the stack stops.
+     - serious
+     - Five devices, the bottom one on DISCHG and current-limited, the four above in isolated PWells with gates on FB, T2, T3 and VOUT. FB is pulled to VDD while DISCHG is high.
+     - stress bench (discharge from regulation at 1.32 V, stack group), discharge bench
+   * - R5
+     - DIS with EN high, or EN after a partial discharge, fires every slot into the stack and overstresses the core.
+     - serious
+     - DIS blocks firing in the phase generator, the stack's bottom device turns on only once the generator is idle, and EN is ignored while DIS is high.
+     - stress bench sequence with DIS during an open slot and a re-enable request during discharge
+   * - R6
+     - EN falling mid-slot removes the bias under the delay cells and leaves main high and auxiliary low on leaking nodes at 85 C.
+     - moderate
+     - EN is sampled at slot boundaries and only stops new slots. The open slot closes with its bias, and IDLE then turns off bias and rail. The idle state is held by static gates.
+     - stress bench with EN falling 10, 25 and 45 ns into a fired slot
+   * - R7
+     - At slow the receiving NMOS gate ends each slot only a fifth of (VOUT - VDD) above its stage input, so the pump is current-limited and the rise takes 10.9 to 12.4 us with 1.8 pF.
+     - moderate
+     - Pumping capacitors of about 2.5 pF.
+     - rise bench at slow
+   * - R8
+     - A 5 MOhm rhigh divider draws 1.1 to 1.3 uA at bcs and 85 C, and narrow units match poorly.
+     - moderate
+     - About 7 MOhm of 0.8 um wide units.
+     - regulation bench divider current at fast, mismatch bench
+   * - R9
+     - About 18 whole-circuit runs of 20 us per landing exceed 30 minutes on 8 cores.
+     - moderate
+     - One whole-circuit rise run per corner. The other benches start from preset nodes and stay short, and each bench's CPU time is recorded.
+     - CPU time per bench and CI wall time in the README
+   * - R10
+     - The stress budget line summed to 1.42 V, not the 1.40 V stated.
+     - moderate
+     - Budget restated with a coupling ratio of 0.98 and the 1.0 V rail.
+     - stress bench
+   * - S1
+     - After a discharge FIRE is held low by the SR latch, and FB starts above VREF after re-enable, so logic that raises READY on "enabled and FIRE low" would report regulation with VOUT near 0 V.
+     - serious
+     - READY is set only after FIRE has gone high and then low since the enable, with DIS low and the bias settled. The sequencer is not built yet.
+     - sequencer bench (pending), restart after discharge with FIRE starting low
+   * - S2
+     - An unloaded bench preset to 5.5 V reports the preset when the pump delivers nothing, because leakage moves 20 pF very slowly.
+     - moderate
+     - The unloaded bench presets VOUT to 4.0 V with consistent stage nodes, fires every slot and measures only after the output has risen and settled.
+     - unloaded bench (prints the rise above the preset)
+   * - S3
+     - During discharge the top stack device is diode-connected on VOUT and the forced FB feeds about 0.2 uA back into VOUT through the divider, so VOUT can stop a few tenths of a volt above ground with no load.
+     - serious
+     - See the discharge bench result below.
+     - discharge bench, final VOUT without load current

@@ -1,0 +1,395 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=DA}
+C {iopin.sym} -400 -360 0 0 {name=p2 lab=DB}
+C {iopin.sym} -400 -320 0 0 {name=p3 lab=DC}
+C {iopin.sym} -400 -280 0 0 {name=p4 lab=DD}
+C {iopin.sym} -400 -240 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -400 -200 0 0 {name=p6 lab=VOUT}
+C {iopin.sym} -400 -160 0 0 {name=p7 lab=VSS}
+T {sg13_lv devices take their junction areas from w and ng (as=0, pre-layout)} -420 -700 0 0 0.2 0.2 {}
+T {each stage NMOS pair sits in an isolated PWell (bulk on the stage input) inside an NWell ring on the stage output;} -420 -670 0 0 0.2 0.2 {}
+T {the isolbox element models the PWell-to-ring and ring-to-substrate junctions} -420 -640 0 0 0.2 0.2 {}
+T {cap_cmim top plate (c0) on the pumped node, Metal5 bottom plate (c1) on the phase net;} -420 -610 0 0 0.2 0.2 {}
+T {plate parasitics are added as cparasitic because the kit model has none} -420 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNA1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=A1}
+C {lab_pin.sym} 20 30 0 1 {name=l2 lab=VDD}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=B1}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
+T {8u/0.13u in 4 fingers: carries the stage current through the current-limited rise, when only the stage gain drives its gate; kept small so the pumped node stays near 35 fF} 60 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNB1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=B1}
+C {lab_pin.sym} 420 30 0 1 {name=l6 lab=VDD}
+C {lab_pin.sym} 380 0 0 0 {name=l7 lab=A1}
+C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MPA1 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 330 0 1 {name=l9 lab=A1}
+C {lab_pin.sym} 20 270 0 1 {name=l10 lab=S1}
+C {lab_pin.sym} -20 300 0 0 {name=l11 lab=CA1}
+C {lab_pin.sym} 20 300 0 1 {name=l12 lab=S1}
+T {12u/0.13u in 6 fingers: empties the giving node into the stage output within the slot once cA is kicked down} 60 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MPB1 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 330 0 1 {name=l13 lab=B1}
+C {lab_pin.sym} 420 270 0 1 {name=l14 lab=S1}
+C {lab_pin.sym} 380 300 0 0 {name=l15 lab=CB1}
+C {lab_pin.sym} 420 300 0 1 {name=l16 lab=S1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MCA1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l17 lab=CA1}
+C {lab_pin.sym} 20 570 0 1 {name=l18 lab=S1}
+C {lab_pin.sym} -20 600 0 0 {name=l19 lab=A1}
+C {lab_pin.sym} 20 600 0 1 {name=l20 lab=S1}
+T {0.5u/0.13u: only returns cA to the stage output while A is low, so it loads cA lightly} 60 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MCB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 630 0 1 {name=l21 lab=CB1}
+C {lab_pin.sym} 420 570 0 1 {name=l22 lab=S1}
+C {lab_pin.sym} 380 600 0 0 {name=l23 lab=B1}
+C {lab_pin.sym} 420 600 0 1 {name=l24 lab=S1}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CA1 model=cap_cmim w=41.2e-6 l=41.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -30 0 0 {name=l25 lab=A1}
+C {lab_pin.sym} 900 30 0 0 {name=l26 lab=DA}
+T {41.2u x 41.2u, 2.55 pF: the rise at slow is current-limited and needs about 2.5 pF per branch} 940 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CB1 model=cap_cmim w=41.2e-6 l=41.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -30 0 0 {name=l27 lab=B1}
+C {lab_pin.sym} 1200 30 0 0 {name=l28 lab=DB}
+C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=CSA1 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 270 0 0 {name=l29 lab=CA1}
+C {lab_pin.sym} 900 330 0 0 {name=l30 lab=DC}
+T {6u x 6u, 54 fF: kicks cA by about 0.76 V from the 1.0 V rail against about 18 fF of gate, junction and wire load} 940 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=CSB1 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 270 0 0 {name=l31 lab=CB1}
+C {lab_pin.sym} 1200 330 0 0 {name=l32 lab=DD}
+C {sg13g2_pr/isolbox.sym} 1500 100 0 0 {name=DI1 model=isolbox l=10u w=16u spiceprefix=X}
+C {lab_pin.sym} 1500 40 0 0 {name=l33 lab=VDD}
+C {lab_pin.sym} 1500 100 0 0 {name=l34 lab=S1}
+C {lab_pin.sym} 1500 160 0 0 {name=l35 lab=VSS}
+T {16u x 10u: one isolated PWell per stage (bulk on the stage input) in an NWell ring on the stage output} 1560 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1800 -30 0 0 {name=l36 lab=DA}
+C {lab_pin.sym} 1800 30 0 0 {name=l37 lab=VSS}
+T {Metal5 bottom plate to substrate: about 1800 um2 at 7.1 aF/um2 plus fringe and feed} 1840 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2000 -30 0 0 {name=l38 lab=DB}
+C {lab_pin.sym} 2000 30 0 0 {name=l39 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1800 300 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1800 270 0 0 {name=l40 lab=DC}
+C {lab_pin.sym} 1800 330 0 0 {name=l41 lab=VSS}
+T {Cs bottom plate and feed} 1840 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 300 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2000 270 0 0 {name=l42 lab=DD}
+C {lab_pin.sym} 2000 330 0 0 {name=l43 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2300 0 0 0 {name=CW5 model=cparasitic C=12f spiceprefix=X}
+C {lab_pin.sym} 2300 -30 0 0 {name=l44 lab=A1}
+C {lab_pin.sym} 2300 30 0 0 {name=l45 lab=VSS}
+T {top plate via stack and the run to the stage devices} 2340 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2500 0 0 0 {name=CW6 model=cparasitic C=12f spiceprefix=X}
+C {lab_pin.sym} 2500 -30 0 0 {name=l46 lab=B1}
+C {lab_pin.sym} 2500 30 0 0 {name=l47 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2300 300 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2300 270 0 0 {name=l48 lab=CA1}
+C {lab_pin.sym} 2300 330 0 0 {name=l49 lab=VSS}
+T {auxiliary node wiring and Cs top plate} 2340 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2500 300 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2500 270 0 0 {name=l50 lab=CB1}
+C {lab_pin.sym} 2500 330 0 0 {name=l51 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2300 600 0 0 {name=CW9 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 2300 570 0 0 {name=l52 lab=S1}
+C {lab_pin.sym} 2300 630 0 0 {name=l53 lab=VSS}
+T {PMOS NWell to substrate and the run to the next stage} 2340 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MNA2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 1 {name=l54 lab=A2}
+C {lab_pin.sym} 20 1430 0 1 {name=l55 lab=S1}
+C {lab_pin.sym} -20 1400 0 0 {name=l56 lab=B2}
+C {lab_pin.sym} 20 1400 0 1 {name=l57 lab=S1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=MNB2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1370 0 1 {name=l58 lab=B2}
+C {lab_pin.sym} 420 1430 0 1 {name=l59 lab=S1}
+C {lab_pin.sym} 380 1400 0 0 {name=l60 lab=A2}
+C {lab_pin.sym} 420 1400 0 1 {name=l61 lab=S1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=MPA2 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1730 0 1 {name=l62 lab=A2}
+C {lab_pin.sym} 20 1670 0 1 {name=l63 lab=S2}
+C {lab_pin.sym} -20 1700 0 0 {name=l64 lab=CA2}
+C {lab_pin.sym} 20 1700 0 1 {name=l65 lab=S2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1700 0 0 {name=MPB2 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1730 0 1 {name=l66 lab=B2}
+C {lab_pin.sym} 420 1670 0 1 {name=l67 lab=S2}
+C {lab_pin.sym} 380 1700 0 0 {name=l68 lab=CB2}
+C {lab_pin.sym} 420 1700 0 1 {name=l69 lab=S2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=MCA2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2030 0 1 {name=l70 lab=CA2}
+C {lab_pin.sym} 20 1970 0 1 {name=l71 lab=S2}
+C {lab_pin.sym} -20 2000 0 0 {name=l72 lab=A2}
+C {lab_pin.sym} 20 2000 0 1 {name=l73 lab=S2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2000 0 0 {name=MCB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2030 0 1 {name=l74 lab=CB2}
+C {lab_pin.sym} 420 1970 0 1 {name=l75 lab=S2}
+C {lab_pin.sym} 380 2000 0 0 {name=l76 lab=B2}
+C {lab_pin.sym} 420 2000 0 1 {name=l77 lab=S2}
+C {sg13g2_pr/cap_cmim.sym} 900 1400 0 0 {name=CA2 model=cap_cmim w=41.2e-6 l=41.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 1370 0 0 {name=l78 lab=A2}
+C {lab_pin.sym} 900 1430 0 0 {name=l79 lab=DB}
+C {sg13g2_pr/cap_cmim.sym} 1200 1400 0 0 {name=CB2 model=cap_cmim w=41.2e-6 l=41.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1370 0 0 {name=l80 lab=B2}
+C {lab_pin.sym} 1200 1430 0 0 {name=l81 lab=DA}
+C {sg13g2_pr/cap_cmim.sym} 900 1700 0 0 {name=CSA2 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 1670 0 0 {name=l82 lab=CA2}
+C {lab_pin.sym} 900 1730 0 0 {name=l83 lab=DD}
+C {sg13g2_pr/cap_cmim.sym} 1200 1700 0 0 {name=CSB2 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1670 0 0 {name=l84 lab=CB2}
+C {lab_pin.sym} 1200 1730 0 0 {name=l85 lab=DC}
+C {sg13g2_pr/isolbox.sym} 1500 1500 0 0 {name=DI2 model=isolbox l=10u w=16u spiceprefix=X}
+C {lab_pin.sym} 1500 1440 0 0 {name=l86 lab=S1}
+C {lab_pin.sym} 1500 1500 0 0 {name=l87 lab=S2}
+C {lab_pin.sym} 1500 1560 0 0 {name=l88 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1800 1400 0 0 {name=CW10 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1800 1370 0 0 {name=l89 lab=DB}
+C {lab_pin.sym} 1800 1430 0 0 {name=l90 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 1400 0 0 {name=CW11 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2000 1370 0 0 {name=l91 lab=DA}
+C {lab_pin.sym} 2000 1430 0 0 {name=l92 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1800 1700 0 0 {name=CW12 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1800 1670 0 0 {name=l93 lab=DD}
+C {lab_pin.sym} 1800 1730 0 0 {name=l94 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 1700 0 0 {name=CW13 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2000 1670 0 0 {name=l95 lab=DC}
+C {lab_pin.sym} 2000 1730 0 0 {name=l96 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2300 1400 0 0 {name=CW14 model=cparasitic C=12f spiceprefix=X}
+C {lab_pin.sym} 2300 1370 0 0 {name=l97 lab=A2}
+C {lab_pin.sym} 2300 1430 0 0 {name=l98 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2500 1400 0 0 {name=CW15 model=cparasitic C=12f spiceprefix=X}
+C {lab_pin.sym} 2500 1370 0 0 {name=l99 lab=B2}
+C {lab_pin.sym} 2500 1430 0 0 {name=l100 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2300 1700 0 0 {name=CW16 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2300 1670 0 0 {name=l101 lab=CA2}
+C {lab_pin.sym} 2300 1730 0 0 {name=l102 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2500 1700 0 0 {name=CW17 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2500 1670 0 0 {name=l103 lab=CB2}
+C {lab_pin.sym} 2500 1730 0 0 {name=l104 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2300 2000 0 0 {name=CW18 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 2300 1970 0 0 {name=l105 lab=S2}
+C {lab_pin.sym} 2300 2030 0 0 {name=l106 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=MNA3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2770 0 1 {name=l107 lab=A3}
+C {lab_pin.sym} 20 2830 0 1 {name=l108 lab=S2}
+C {lab_pin.sym} -20 2800 0 0 {name=l109 lab=B3}
+C {lab_pin.sym} 20 2800 0 1 {name=l110 lab=S2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2800 0 0 {name=MNB3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2770 0 1 {name=l111 lab=B3}
+C {lab_pin.sym} 420 2830 0 1 {name=l112 lab=S2}
+C {lab_pin.sym} 380 2800 0 0 {name=l113 lab=A3}
+C {lab_pin.sym} 420 2800 0 1 {name=l114 lab=S2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3100 0 0 {name=MPA3 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3130 0 1 {name=l115 lab=A3}
+C {lab_pin.sym} 20 3070 0 1 {name=l116 lab=S3}
+C {lab_pin.sym} -20 3100 0 0 {name=l117 lab=CA3}
+C {lab_pin.sym} 20 3100 0 1 {name=l118 lab=S3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3100 0 0 {name=MPB3 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 3130 0 1 {name=l119 lab=B3}
+C {lab_pin.sym} 420 3070 0 1 {name=l120 lab=S3}
+C {lab_pin.sym} 380 3100 0 0 {name=l121 lab=CB3}
+C {lab_pin.sym} 420 3100 0 1 {name=l122 lab=S3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3400 0 0 {name=MCA3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3430 0 1 {name=l123 lab=CA3}
+C {lab_pin.sym} 20 3370 0 1 {name=l124 lab=S3}
+C {lab_pin.sym} -20 3400 0 0 {name=l125 lab=A3}
+C {lab_pin.sym} 20 3400 0 1 {name=l126 lab=S3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3400 0 0 {name=MCB3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 3430 0 1 {name=l127 lab=CB3}
+C {lab_pin.sym} 420 3370 0 1 {name=l128 lab=S3}
+C {lab_pin.sym} 380 3400 0 0 {name=l129 lab=B3}
+C {lab_pin.sym} 420 3400 0 1 {name=l130 lab=S3}
+C {sg13g2_pr/cap_cmim.sym} 900 2800 0 0 {name=CA3 model=cap_cmim w=41.2e-6 l=41.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 2770 0 0 {name=l131 lab=A3}
+C {lab_pin.sym} 900 2830 0 0 {name=l132 lab=DA}
+C {sg13g2_pr/cap_cmim.sym} 1200 2800 0 0 {name=CB3 model=cap_cmim w=41.2e-6 l=41.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2770 0 0 {name=l133 lab=B3}
+C {lab_pin.sym} 1200 2830 0 0 {name=l134 lab=DB}
+C {sg13g2_pr/cap_cmim.sym} 900 3100 0 0 {name=CSA3 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 3070 0 0 {name=l135 lab=CA3}
+C {lab_pin.sym} 900 3130 0 0 {name=l136 lab=DC}
+C {sg13g2_pr/cap_cmim.sym} 1200 3100 0 0 {name=CSB3 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 3070 0 0 {name=l137 lab=CB3}
+C {lab_pin.sym} 1200 3130 0 0 {name=l138 lab=DD}
+C {sg13g2_pr/isolbox.sym} 1500 2900 0 0 {name=DI3 model=isolbox l=10u w=16u spiceprefix=X}
+C {lab_pin.sym} 1500 2840 0 0 {name=l139 lab=S2}
+C {lab_pin.sym} 1500 2900 0 0 {name=l140 lab=S3}
+C {lab_pin.sym} 1500 2960 0 0 {name=l141 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1800 2800 0 0 {name=CW19 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1800 2770 0 0 {name=l142 lab=DA}
+C {lab_pin.sym} 1800 2830 0 0 {name=l143 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 2800 0 0 {name=CW20 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2000 2770 0 0 {name=l144 lab=DB}
+C {lab_pin.sym} 2000 2830 0 0 {name=l145 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1800 3100 0 0 {name=CW21 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1800 3070 0 0 {name=l146 lab=DC}
+C {lab_pin.sym} 1800 3130 0 0 {name=l147 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 3100 0 0 {name=CW22 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2000 3070 0 0 {name=l148 lab=DD}
+C {lab_pin.sym} 2000 3130 0 0 {name=l149 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2300 2800 0 0 {name=CW23 model=cparasitic C=12f spiceprefix=X}
+C {lab_pin.sym} 2300 2770 0 0 {name=l150 lab=A3}
+C {lab_pin.sym} 2300 2830 0 0 {name=l151 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2500 2800 0 0 {name=CW24 model=cparasitic C=12f spiceprefix=X}
+C {lab_pin.sym} 2500 2770 0 0 {name=l152 lab=B3}
+C {lab_pin.sym} 2500 2830 0 0 {name=l153 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2300 3100 0 0 {name=CW25 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2300 3070 0 0 {name=l154 lab=CA3}
+C {lab_pin.sym} 2300 3130 0 0 {name=l155 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2500 3100 0 0 {name=CW26 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2500 3070 0 0 {name=l156 lab=CB3}
+C {lab_pin.sym} 2500 3130 0 0 {name=l157 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2300 3400 0 0 {name=CW27 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 2300 3370 0 0 {name=l158 lab=S3}
+C {lab_pin.sym} 2300 3430 0 0 {name=l159 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4200 0 0 {name=MNA4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4170 0 1 {name=l160 lab=A4}
+C {lab_pin.sym} 20 4230 0 1 {name=l161 lab=S3}
+C {lab_pin.sym} -20 4200 0 0 {name=l162 lab=B4}
+C {lab_pin.sym} 20 4200 0 1 {name=l163 lab=S3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 4200 0 0 {name=MNB4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 4170 0 1 {name=l164 lab=B4}
+C {lab_pin.sym} 420 4230 0 1 {name=l165 lab=S3}
+C {lab_pin.sym} 380 4200 0 0 {name=l166 lab=A4}
+C {lab_pin.sym} 420 4200 0 1 {name=l167 lab=S3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4500 0 0 {name=MPA4 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4530 0 1 {name=l168 lab=A4}
+C {lab_pin.sym} 20 4470 0 1 {name=l169 lab=S4}
+C {lab_pin.sym} -20 4500 0 0 {name=l170 lab=CA4}
+C {lab_pin.sym} 20 4500 0 1 {name=l171 lab=S4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 4500 0 0 {name=MPB4 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 4530 0 1 {name=l172 lab=B4}
+C {lab_pin.sym} 420 4470 0 1 {name=l173 lab=S4}
+C {lab_pin.sym} 380 4500 0 0 {name=l174 lab=CB4}
+C {lab_pin.sym} 420 4500 0 1 {name=l175 lab=S4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4800 0 0 {name=MCA4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4830 0 1 {name=l176 lab=CA4}
+C {lab_pin.sym} 20 4770 0 1 {name=l177 lab=S4}
+C {lab_pin.sym} -20 4800 0 0 {name=l178 lab=A4}
+C {lab_pin.sym} 20 4800 0 1 {name=l179 lab=S4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 4800 0 0 {name=MCB4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 4830 0 1 {name=l180 lab=CB4}
+C {lab_pin.sym} 420 4770 0 1 {name=l181 lab=S4}
+C {lab_pin.sym} 380 4800 0 0 {name=l182 lab=B4}
+C {lab_pin.sym} 420 4800 0 1 {name=l183 lab=S4}
+C {sg13g2_pr/cap_cmim.sym} 900 4200 0 0 {name=CA4 model=cap_cmim w=41.2e-6 l=41.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 4170 0 0 {name=l184 lab=A4}
+C {lab_pin.sym} 900 4230 0 0 {name=l185 lab=DB}
+C {sg13g2_pr/cap_cmim.sym} 1200 4200 0 0 {name=CB4 model=cap_cmim w=41.2e-6 l=41.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 4170 0 0 {name=l186 lab=B4}
+C {lab_pin.sym} 1200 4230 0 0 {name=l187 lab=DA}
+C {sg13g2_pr/cap_cmim.sym} 900 4500 0 0 {name=CSA4 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 4470 0 0 {name=l188 lab=CA4}
+C {lab_pin.sym} 900 4530 0 0 {name=l189 lab=DD}
+C {sg13g2_pr/cap_cmim.sym} 1200 4500 0 0 {name=CSB4 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 4470 0 0 {name=l190 lab=CB4}
+C {lab_pin.sym} 1200 4530 0 0 {name=l191 lab=DC}
+C {sg13g2_pr/isolbox.sym} 1500 4300 0 0 {name=DI4 model=isolbox l=10u w=16u spiceprefix=X}
+C {lab_pin.sym} 1500 4240 0 0 {name=l192 lab=S3}
+C {lab_pin.sym} 1500 4300 0 0 {name=l193 lab=S4}
+C {lab_pin.sym} 1500 4360 0 0 {name=l194 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1800 4200 0 0 {name=CW28 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1800 4170 0 0 {name=l195 lab=DB}
+C {lab_pin.sym} 1800 4230 0 0 {name=l196 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 4200 0 0 {name=CW29 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2000 4170 0 0 {name=l197 lab=DA}
+C {lab_pin.sym} 2000 4230 0 0 {name=l198 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1800 4500 0 0 {name=CW30 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1800 4470 0 0 {name=l199 lab=DD}
+C {lab_pin.sym} 1800 4530 0 0 {name=l200 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 4500 0 0 {name=CW31 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2000 4470 0 0 {name=l201 lab=DC}
+C {lab_pin.sym} 2000 4530 0 0 {name=l202 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2300 4200 0 0 {name=CW32 model=cparasitic C=12f spiceprefix=X}
+C {lab_pin.sym} 2300 4170 0 0 {name=l203 lab=A4}
+C {lab_pin.sym} 2300 4230 0 0 {name=l204 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2500 4200 0 0 {name=CW33 model=cparasitic C=12f spiceprefix=X}
+C {lab_pin.sym} 2500 4170 0 0 {name=l205 lab=B4}
+C {lab_pin.sym} 2500 4230 0 0 {name=l206 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2300 4500 0 0 {name=CW34 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2300 4470 0 0 {name=l207 lab=CA4}
+C {lab_pin.sym} 2300 4530 0 0 {name=l208 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2500 4500 0 0 {name=CW35 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2500 4470 0 0 {name=l209 lab=CB4}
+C {lab_pin.sym} 2500 4530 0 0 {name=l210 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2300 4800 0 0 {name=CW36 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 2300 4770 0 0 {name=l211 lab=S4}
+C {lab_pin.sym} 2300 4830 0 0 {name=l212 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5600 0 0 {name=MNA5 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 5570 0 1 {name=l213 lab=A5}
+C {lab_pin.sym} 20 5630 0 1 {name=l214 lab=S4}
+C {lab_pin.sym} -20 5600 0 0 {name=l215 lab=B5}
+C {lab_pin.sym} 20 5600 0 1 {name=l216 lab=S4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 5600 0 0 {name=MNB5 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 5570 0 1 {name=l217 lab=B5}
+C {lab_pin.sym} 420 5630 0 1 {name=l218 lab=S4}
+C {lab_pin.sym} 380 5600 0 0 {name=l219 lab=A5}
+C {lab_pin.sym} 420 5600 0 1 {name=l220 lab=S4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5900 0 0 {name=MPA5 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5930 0 1 {name=l221 lab=A5}
+C {lab_pin.sym} 20 5870 0 1 {name=l222 lab=VOUT}
+C {lab_pin.sym} -20 5900 0 0 {name=l223 lab=CA5}
+C {lab_pin.sym} 20 5900 0 1 {name=l224 lab=VOUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 5900 0 0 {name=MPB5 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 5930 0 1 {name=l225 lab=B5}
+C {lab_pin.sym} 420 5870 0 1 {name=l226 lab=VOUT}
+C {lab_pin.sym} 380 5900 0 0 {name=l227 lab=CB5}
+C {lab_pin.sym} 420 5900 0 1 {name=l228 lab=VOUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 6200 0 0 {name=MCA5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 6230 0 1 {name=l229 lab=CA5}
+C {lab_pin.sym} 20 6170 0 1 {name=l230 lab=VOUT}
+C {lab_pin.sym} -20 6200 0 0 {name=l231 lab=A5}
+C {lab_pin.sym} 20 6200 0 1 {name=l232 lab=VOUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 6200 0 0 {name=MCB5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 6230 0 1 {name=l233 lab=CB5}
+C {lab_pin.sym} 420 6170 0 1 {name=l234 lab=VOUT}
+C {lab_pin.sym} 380 6200 0 0 {name=l235 lab=B5}
+C {lab_pin.sym} 420 6200 0 1 {name=l236 lab=VOUT}
+C {sg13g2_pr/cap_cmim.sym} 900 5600 0 0 {name=CA5 model=cap_cmim w=41.2e-6 l=41.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 5570 0 0 {name=l237 lab=A5}
+C {lab_pin.sym} 900 5630 0 0 {name=l238 lab=DA}
+C {sg13g2_pr/cap_cmim.sym} 1200 5600 0 0 {name=CB5 model=cap_cmim w=41.2e-6 l=41.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 5570 0 0 {name=l239 lab=B5}
+C {lab_pin.sym} 1200 5630 0 0 {name=l240 lab=DB}
+C {sg13g2_pr/cap_cmim.sym} 900 5900 0 0 {name=CSA5 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 5870 0 0 {name=l241 lab=CA5}
+C {lab_pin.sym} 900 5930 0 0 {name=l242 lab=DC}
+C {sg13g2_pr/cap_cmim.sym} 1200 5900 0 0 {name=CSB5 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 5870 0 0 {name=l243 lab=CB5}
+C {lab_pin.sym} 1200 5930 0 0 {name=l244 lab=DD}
+C {sg13g2_pr/isolbox.sym} 1500 5700 0 0 {name=DI5 model=isolbox l=10u w=16u spiceprefix=X}
+C {lab_pin.sym} 1500 5640 0 0 {name=l245 lab=S4}
+C {lab_pin.sym} 1500 5700 0 0 {name=l246 lab=VOUT}
+C {lab_pin.sym} 1500 5760 0 0 {name=l247 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1800 5600 0 0 {name=CW37 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1800 5570 0 0 {name=l248 lab=DA}
+C {lab_pin.sym} 1800 5630 0 0 {name=l249 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 5600 0 0 {name=CW38 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2000 5570 0 0 {name=l250 lab=DB}
+C {lab_pin.sym} 2000 5630 0 0 {name=l251 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1800 5900 0 0 {name=CW39 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1800 5870 0 0 {name=l252 lab=DC}
+C {lab_pin.sym} 1800 5930 0 0 {name=l253 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 5900 0 0 {name=CW40 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2000 5870 0 0 {name=l254 lab=DD}
+C {lab_pin.sym} 2000 5930 0 0 {name=l255 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2300 5600 0 0 {name=CW41 model=cparasitic C=12f spiceprefix=X}
+C {lab_pin.sym} 2300 5570 0 0 {name=l256 lab=A5}
+C {lab_pin.sym} 2300 5630 0 0 {name=l257 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2500 5600 0 0 {name=CW42 model=cparasitic C=12f spiceprefix=X}
+C {lab_pin.sym} 2500 5570 0 0 {name=l258 lab=B5}
+C {lab_pin.sym} 2500 5630 0 0 {name=l259 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2300 5900 0 0 {name=CW43 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2300 5870 0 0 {name=l260 lab=CA5}
+C {lab_pin.sym} 2300 5930 0 0 {name=l261 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2500 5900 0 0 {name=CW44 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2500 5870 0 0 {name=l262 lab=CB5}
+C {lab_pin.sym} 2500 5930 0 0 {name=l263 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2300 6200 0 0 {name=CW45 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 2300 6170 0 0 {name=l264 lab=VOUT}
+C {lab_pin.sym} 2300 6230 0 0 {name=l265 lab=VSS}
+T {typed out by schematic/typeout/core.py; edit the script and its sizes, not this sheet} -420 -760 0 0 0.2 0.2 {}

@@ -1,0 +1,68 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases", "stress")
+SCRIPT = os.path.join(ROOT, "benches", "stress.py")
+
+
+def run(netlist, raw):
+    result = subprocess.run(
+        [sys.executable, SCRIPT, "--netlist", os.path.join(CASES, netlist), "--raw", os.path.join(CASES, raw)],
+        capture_output=True, text=True, check=False)
+    figures = {}
+    for line in result.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return result.returncode, figures, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("raw", ["sine.raw", "sine_binary.raw"])
+def test_known_sine(raw):
+    code, figures, text = run("pump.sp", raw)
+    assert code == 0, text
+    assert figures["vmax_nmos_v"] == pytest.approx(2.1, abs=1e-3)
+    assert figures["vmax_stage2_v"] == pytest.approx(2.1, abs=1e-3)
+    assert figures["vmax_stack_v"] == pytest.approx(3.5, abs=1e-3)
+    assert figures["vmax_v"] == pytest.approx(3.5, abs=1e-3)
+    assert "xdut.xdischarge.xm1" in text
+
+
+def test_port_order_is_kept():
+    # vdd and vout differ by 2.8 V, so a swapped port shows on the pmos
+    code, figures, text = run("pump.sp", "sine.raw")
+    assert code == 0, text
+    assert figures["vmax_pmos_v"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["vmax_stage1_v"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_negative_difference():
+    code, figures, text = run("pump.sp", "negative.raw")
+    assert code == 0, text
+    assert figures["vmax_nmos_v"] == pytest.approx(1.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("netlist", ["pump.sp", "pump_reversed.sp"])
+def test_worst_in_either_order(netlist):
+    code, figures, text = run(netlist, "sine.raw")
+    assert code == 0, text
+    assert figures["vmax_v"] == pytest.approx(3.5, abs=1e-3)
+    assert figures["vmax_stage2_v"] == pytest.approx(2.1, abs=1e-3)
+    assert "worst device xdut.xdischarge.xm1" in text
+
+
+@pytest.mark.parametrize("netlist, raw", [
+    ("pump.sp", "garbled.raw"),
+    ("pump.sp", "short_binary.raw"),
+    ("pump.sp", "absent.raw"),
+    ("pump_unsaved.sp", "sine.raw"),
+    ("absent.sp", "sine.raw"),
+])
+def test_bad_input_fails(netlist, raw):
+    code, figures, text = run(netlist, raw)
+    assert code != 0
+    assert "vmax_v" not in figures
