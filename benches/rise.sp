@@ -24,12 +24,12 @@ bload vout 0 i=5u*tanh(max(v(vout), 0)/0.2)
 .control
 set num_threads=1
 save v(vout) v(en) v(fire) v(idle) i(vsupply)
-tran 1n 16u
+tran 0.25n 16u
 meas tran enable_s when v(en)=0.6 rise=1
 meas tran reach_s when v(vout)=3.84 rise=1
 let rise_us = (reach_s - enable_s)*1e6
 meas tran vout_end_v avg v(vout) from=15u to=16u
-meas tran vout_max_v max v(vout) from=enable_s to=16u
+meas tran vout_max_v max v(vout) from=1u to=16u
 print rise_us vout_end_v vout_max_v
 rusage
 .endc

@@ -40,7 +40,7 @@ save v(vout) v(vdd) v(en) v(dis) v(fire) v(idle)
 + v(xdut.fb) v(xdut.t2) v(xdut.t3) v(xdut.dischg)
 + v(xdut.xdischarge.n1) v(xdut.xdischarge.n2) v(xdut.xdischarge.n3) v(xdut.xdischarge.n4)
 + v(xdut.xdischarge.disb) v(xdut.xdischarge.soft)
-tran 1n 20u
+tran 0.25n 20u
 write stress.raw
 meas tran vout_peak_v max v(vout)
 meas tran vout_final_v avg v(vout) from=19.5u to=20u

@@ -47,6 +47,8 @@ let vmid = 0.5*logic
 
 * every slot fires from 700 to 1300 ns
 let toff = 1e3
+let toffmax = 0
+let edgemin = 1e3
 let ovl = 1e3
 let mrise = 0
 let mfall = 0
@@ -96,6 +98,18 @@ while slot < 12
   if gap < toff
     let toff = gap
   end
+  if gap > toffmax
+    let toffmax = gap
+  end
+  if m90 - m10 < edgemin
+    let edgemin = m90 - m10
+  end
+  if f10 - f90 < edgemin
+    let edgemin = f10 - f90
+  end
+  if r90 - r10 < edgemin
+    let edgemin = r90 - r10
+  end
   if a90 - m50 < ovl
     let ovl = a90 - m50
   end
@@ -110,6 +124,9 @@ while slot < 12
   else
     if a10 - a90 > afall
       let afall = a10 - a90
+    end
+    if a10 - a90 < edgemin
+      let edgemin = a10 - a90
     end
   end
   if r90 - r10 > arise
@@ -179,6 +196,7 @@ meas tran dischg_pre max v(dischg) from=1850n to=1895n
 meas tran dischg_end find v(dischg) at=1990n
 
 let turnoff_min_ns = toff*1e9
+let turnoff_max_ns = toffmax*1e9
 let overlap_ns = ovl*1e9
 let main_rise_ns = mrise*1e9
 let main_fall_ns = mfall*1e9
@@ -197,11 +215,25 @@ if aux_idle_d < aux_idle
   let idle_aux_min_v = aux_idle_d
 end
 echo "turnoff_min_ns = $&turnoff_min_ns"
+echo "turnoff_max_ns = $&turnoff_max_ns"
 echo "overlap_ns = $&overlap_ns"
 echo "main_rise_ns = $&main_rise_ns"
 echo "main_fall_ns = $&main_fall_ns"
 echo "aux_fall_ns = $&aux_fall_ns"
 echo "aux_rise_ns = $&aux_rise_ns"
+let edge_max_ns = main_rise_ns
+if main_fall_ns > edge_max_ns
+  let edge_max_ns = main_fall_ns
+end
+if aux_fall_ns > edge_max_ns
+  let edge_max_ns = aux_fall_ns
+end
+if aux_rise_ns > edge_max_ns
+  let edge_max_ns = aux_rise_ns
+end
+let edge_min_ns = edgemin*1e9
+echo "edge_max_ns = $&edge_max_ns"
+echo "edge_min_ns = $&edge_min_ns"
 echo "idd_ua = $&idd_ua"
 echo "strobe_to_sample_ns = $&strobe_to_sample_ns"
 echo "sequence_ns = $&sequence_ns"

@@ -30,7 +30,7 @@ xdut clk en dis fire vdd vref vout 0 pump_only
 .control
 set num_threads=1
 save v(vout) i(vsupply)
-tran 1n 6u
+tran 0.25n 6u
 meas tran vout_v avg v(vout) from=5.5u to=6u
 meas tran vout_before avg v(vout) from=5u to=5.5u
 let vout_rise_v = vout_v - 4.0

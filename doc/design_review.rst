@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a case worked through the plan that failed, with the fix taken and the test or run that covers it. A second set of cases (S1 to S3) was found later by reading the plan, and each was then run on the circuit.
+Each entry is a case that was worked through the plan against the requirements before design work and failed, with the fix taken and the test or run that covers it. Entries R1 to R10 were found before any circuit existed. Entries S1 to S3 were found later by reading the plan, and were then run on the circuit where a block existed. Entry C1 is a change of the architecture made during design, reviewed in the same form.
 
 .. list-table::
    :header-rows: 1
@@ -71,9 +71,14 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - An unloaded bench preset to 5.5 V reports the preset when the pump delivers nothing, because leakage moves 20 pF very slowly.
      - moderate
      - The unloaded bench presets VOUT to 4.0 V with consistent stage nodes, fires every slot and measures only after the output has risen and settled.
-     - unloaded bench (prints the rise above the preset)
+     - unloaded bench, unloaded_delivery row (rise above the preset at 1.08 V)
    * - S3
      - During discharge the top stack device is diode-connected on VOUT and the forced FB feeds about 0.2 uA back into VOUT through the divider, so VOUT can stop a few tenths of a volt above ground with no load.
      - serious
-     - See the discharge bench result below.
-     - discharge bench, final VOUT without load current
+     - A bypass NMOS (MNB) from VOUT into the stack, gated by T3, carries the stack current once VOUT falls below VDD. The discharge bench then ends within 50 mV of ground 20 us after DISCHG rises, at every corner.
+     - discharge bench, discharge_floor row (final VOUT without load current)
+   * - C1
+     - Current-starved delay cells on the constant-gm bias follow its current, which moves from 1.0 uA at slow to 4.4 uA at fast, and the supply. The turn-off interval then spans 0.31 ns at fast to 10.2 ns at slow against 1.5 to 6 ns, and at slow the delay chain fills most of the slot.
+     - serious
+     - Each delay half is an inverter driving an rppd resistor into a MIM capacitor, squared by a long-channel detector. The interval follows R C, which moves about 1.5 times over the corners. This departs from the current-starved delay line of the specification and stays on the pending list.
+     - timing bench at each corner (turnoff_min and turnoff_max rows)

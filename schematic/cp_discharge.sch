@@ -81,12 +81,12 @@ C {lab_pin.sym} 920 380 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 920 350 0 1 {name=l48 lab=VSS}
 T {weak pull-up and MCS ramp the MN1 gate over tens of ns. A hard edge drops N1 before the} 960 230 0 0 0.2 0.2 {}
 T {upper nodes follow and puts about 1.3 V across MN2 to MN4 for a nanosecond} 960 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 480 0 0 {name=MCS l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 450 0 1 {name=l51 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 480 0 0 {name=MCS l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 450 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 880 480 0 0 {name=l52 lab=SOFT}
-C {lab_pin.sym} 920 510 0 1 {name=l53 lab=VSS}
-C {lab_pin.sym} 920 480 0 1 {name=l54 lab=VSS}
-T {MOS capacitor, also swamps the DISB kick through MPS, which would pull SOFT below ground} 960 470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 510 0 1 {name=l53 lab=VDD}
+C {lab_pin.sym} 920 480 0 1 {name=l54 lab=VDD}
+T {PMOS capacitor to VDD, fully inverted while SOFT is low, so it swamps the DISB kick through MPS} 960 470 0 0 0.2 0.2 {}
 
 T {wire loads} 300 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 320 480 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}

@@ -62,4 +62,3 @@ C {lab_pin.sym} 400 470 0 0 {name=l35 lab=OUT}
 C {lab_pin.sym} 400 530 0 0 {name=l36 lab=VSS}
 T {output wire inside the cell} 440 480 0 0 0.2 0.2 {}
 T {load: five pumping capacitors, about 12.8 pF with plate and wire parasitics} -220 700 0 0 0.2 0.2 {}
-T {typed out by schematic/typeout/drivers_main.py; edit the script and its sizes, not this sheet} -420 -760 0 0 0.2 0.2 {}

@@ -57,4 +57,3 @@ C {lab_pin.sym} 0 470 0 0 {name=l33 lab=OUT}
 C {lab_pin.sym} 0 530 0 0 {name=l34 lab=VSS}
 T {output wire inside the cell} 40 480 0 0 0.2 0.2 {}
 T {load: five auxiliary capacitors, about 0.5 pF with parasitics} -220 700 0 0 0.2 0.2 {}
-T {typed out by schematic/typeout/drivers_main.py; edit the script and its sizes, not this sheet} -420 -760 0 0 0.2 0.2 {}

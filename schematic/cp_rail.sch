@@ -119,4 +119,3 @@ C {lab_pin.sym} 400 1030 0 0 {name=l72 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 800 1000 0 0 {name=CW3 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 800 970 0 0 {name=l73 lab=VRAIL}
 C {lab_pin.sym} 800 1030 0 0 {name=l74 lab=VSS}
-T {typed out by schematic/typeout/rail.py; edit the script and its sizes, not this sheet} -420 -760 0 0 0.2 0.2 {}
