@@ -12,7 +12,29 @@ Lunboost is a regulated 4.0 V program-voltage charge pump for embedded NVM on IH
              +------FIRE----------+  ^ VREF                        [discharge] <-- DIS
 ```
 
-RESULTS
+## Results
+
+Figures from the first whole sign-off run (`.ci/run` on a clean clone of commit 45e2305, schematics, 2026-12-24, 32 minutes of wall time on 8 cores). Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), at the supply named where a row sets its own.
+
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| output at the end of the rise bench (function, function_tt) | 3.84 to 4.16 V | 4.014 V | 3.15 V | stops | met at tt, pending at slow and fast |
+| rise time to 3.84 V | at most 12 us | 5.32 us | not reached | stops | pending |
+| average output in regulation | 3.84 to 4.16 V | 4.015 V | 4.012 V | 4.013 V | met |
+| ripple | at most 150 mV | 55.7 mV | 54.6 mV | 58.9 mV | met |
+| supply current in regulation | at most 200 uA | 69.3 uA | | | met |
+| divider current in regulation | at most 1 uA | 0.577 uA | 0.409 uA | 0.872 uA | met |
+| unloaded output at 1.08 V | at least 4.5 V | 3.74 V | 5.92 V | 3.58 V | pending |
+| stress at 1.32 V | at most 1.45 V | 1.354 V | stops | stops | met at tt, no slow or fast figure |
+| output sigma, 30 samples at 1.08 V | at most 40 mV | 10.5 mV | | | met |
+| bias start-up, current against preset | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | met |
+| rail loop phase margin | at least 45 deg | 65.3 deg | 75.7 deg | 76.5 deg | met |
+| discharge, VOUT 20 us after DISCHG | at most 0.2 V | 6.7 mV | 49.9 mV | 9.4 mV | met |
+| turn-off interval | 1.5 to 6 ns | 3.38 to 3.39 ns | 4.10 to 4.14 ns | 2.87 to 2.88 ns | met |
+| auxiliary fall after the main mid-point | at least 0 ns | 0.51 ns | 0.58 ns | 0.57 ns | met |
+| main and auxiliary edges, 10 to 90% | 2 to 4 ns | 2.53 to 2.90 ns | 3.46 to 4.04 ns | 1.96 to 2.18 ns | pending |
+
+"Stops" means that ngspice ended the run with "timestep too small" before the figure was reached (design note: Whole-circuit runs stopped with "timestep too small"). The unloaded output falls from its 4.0 V preset at tt and fast (design note: Unloaded output falls at tt and fast). Every row that is not met stands in signoff/pending with its reason, so the run ends in SIGNOFF OPEN, not SIGNOFF PASS.
 
 ## Blocks
 
@@ -56,7 +78,22 @@ Every simulation runs with the ngspice options method=gear, reltol=1e-4, cshunt=
 
 ## Benches
 
-BENCHES
+CPU time per run of each bench, from ngspice's total analysis time in the first whole sign-off run (the runs of each bench go in parallel over the cores):
+
+| bench | runs | CPU time per run | prints |
+|---|---|---|---|
+| rise | tt, slow, fast | 1415 s (tt), 1442 s (slow), stopped at 287 s (fast) | rise_us, vout_end_v |
+| regulation | tt, slow, fast, slow at 1.0 V | 445 to 462 s | vout_avg_v, ripple_mv, idd_ua, idiv_ua |
+| unloaded | tt, slow, fast at 1.08 V | 439 to 506 s | vout_v, vout_rise_v, drift_mv |
+| stress | tt, slow, fast at 1.32 V | 1484 s (tt), stopped at 250 s (slow) and 80 s (fast) | vmax_v and peaks per group and stage |
+| mismatch | 30 samples at tt, 1.08 V | about 25 s | vout_shift_mv, offset_mv |
+| timing | tt, slow, fast | 138 to 143 s | turn-off, overlap, edges, strobe to sample |
+| discharge | tt, slow, fast | 2 to 3 s | vout_final_v, t_discharge_us, vmax_stack_v, idiv_ua |
+| rail | tt, slow, fast | 3 to 4 s | phase_margin_deg, iq_ua |
+| startup | tt, slow, fast | 1 to 2 s | ibias_ratio |
+| comparator | none (no row) | | resolve time, offset |
+
+The CI run took 1932 s of wall time on 8 cores, over the 30 minute aim, although three whole-circuit runs stopped early.
 
 ## Design notes
 

@@ -27,4 +27,4 @@ Four ngspice options, set for every simulation in the sign-off configuration, ca
 | rshunt = 1e12 | 1 TOhm from every node to ground, 4 pA at the output | the operating point at slow, which ended in NaN on every node before the first time step (rise and stress benches) |
 | abstol = 1e-9, vntol = 1e-5 | current tolerance of 1 nA and voltage tolerance of 10 uV, against 1 pA and 1 uV by default | the stop of the regulation bench at fast at 1.056 us, 5.6 ns after a falling CLK edge |
 
-The rise and stress benches at fast still stop with these options, at 2.756 and 0.856 us, again 5.6 ns after a falling CLK edge, when the first delay of the phase generator ends. The stops at fast fell at the same instant whatever the time step control (reltol 1e-3, itl4 = 100). Their root cause was not found, and those two figures stay unmeasured on the pending list. Trap integration, an abstol of 1e-8 and a gmin of 1e-10 each ran the stress bench at fast past its stop (to 1.2 us), and a gmin of 1e-10 did not carry the rise bench at fast past 2.156 us. A whole sign-off run with trap integration was made and stopped early. It passed the fast stops, but it stopped in 3 of the 30 mismatch samples, 0.4 ns into a strobe while FB sat near the trip point, and its rise bench at slow ended at 3.15 V, against 3.99 V with gear (the same deck run by hand with cshunt and rshunt). It also showed the unloaded output at tt and fast falling from its 4.0 V preset, which had not been run with gear at that time. Gear was kept, because a method that changes a figure by that much is not trusted without a time step study, which was not run. Replacing every r3_cmc resistor by an ideal one did not remove the NaN at slow. The smallest currents that the benches judge are the divider current (0.4 to 0.9 uA) and the supply current, and 1 nA is under 0.3% of the smaller of them. The effect of the options on the figures was not run separately. Every whole-circuit bench keeps the 0.25 ns maximum step.
+The rise and stress benches at fast still stop with these options, at 2.756 and 0.856 us, again 5.6 ns after a falling CLK edge, when the first delay of the phase generator ends, and the stress bench at slow stops at 2.400 us. The stops at fast fell at the same instant whatever the time step control (reltol 1e-3, itl4 = 100). Their root cause was not found, and those two figures stay unmeasured on the pending list. Trap integration, an abstol of 1e-8 and a gmin of 1e-10 each ran the stress bench at fast past its stop (to 1.2 us), and a gmin of 1e-10 did not carry the rise bench at fast past 2.156 us. A whole sign-off run with trap integration was made and stopped early. It passed the fast stops, but it stopped in 3 of the 30 mismatch samples, 0.4 ns into a strobe while FB sat near the trip point, and its rise bench at slow ended at 3.15 V, against 3.99 V with gear (the same deck run by hand with cshunt and rshunt). It also showed the unloaded output at tt and fast falling from its 4.0 V preset, which had not been run with gear at that time. Gear was kept, because a method that changes a figure by that much is not trusted without a time step study, which was not run. Replacing every r3_cmc resistor by an ideal one did not remove the NaN at slow. The smallest currents that the benches judge are the divider current (0.4 to 0.9 uA) and the supply current, and 1 nA is under 0.3% of the smaller of them. The effect of the options on the figures was not run separately. Every whole-circuit bench keeps the 0.25 ns maximum step.
