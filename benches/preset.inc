@@ -15,3 +15,7 @@
 .ic v(xdut.xpump.xcore.ca5)={vpreset} v(xdut.xpump.xcore.cb5)={vpreset}
 .ic v(xdut.xpump.vrail)=1.0 v(xdut.xpump.da)=0 v(xdut.xpump.db)=0
 .ic v(xdut.xpump.dc)=1.0 v(xdut.xpump.dd)=1.0
+
+* phase generator logic at rest: no slot selected, branch A next
+.ic v(xdut.xpump.xphasegen.ga)=0 v(xdut.xpump.xphasegen.gb)=0
+.ic v(xdut.xpump.xphasegen.tog)=0 v(xdut.xpump.xphasegen.togn)={vdd}

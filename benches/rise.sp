@@ -23,14 +23,18 @@ bload vout 0 i=5u*tanh(max(v(vout), 0)/0.2)
 
 .control
 set num_threads=1
-save v(vout) v(en) v(fire) v(idle) i(vsupply)
+save v(vout) v(en) v(fire) v(idle) i(vsupply) v(xdut.xpump.da) v(xdut.xpump.db) v(xdut.xpump.vrail)
 tran 0.25n 16u
+let both = (v(xdut.xpump.da) gt 0.5) * (v(xdut.xpump.db) gt 0.5)
+meas tran both_high_s integ both from=0 to=16u
+let both_high_ns = both_high_s*1e9
+meas tran vrail_min_v min v(xdut.xpump.vrail) from=1u to=16u
 meas tran enable_s when v(en)=0.6 rise=1
 meas tran reach_s when v(vout)=3.84 rise=1
 let rise_us = (reach_s - enable_s)*1e6
 meas tran vout_end_v avg v(vout) from=15u to=16u
 meas tran vout_max_v max v(vout) from=1u to=16u
-print rise_us vout_end_v vout_max_v
+print rise_us vout_end_v vout_max_v both_high_ns vrail_min_v
 rusage
 .endc
 .end

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Largest voltage between any two MOS terminals, per device group and per stage.
+"""Largest voltage between any two MOS terminals, per device group and per stage,
+and the largest forward bias of the core's drain and source junctions per stage.
 
 Reads the run's netlist and the waveforms that benches/stress.sp writes with
 `write stress.raw`, and prints `name = value` lines for the sign-off tool.
@@ -189,7 +190,7 @@ def find_instance(cells, top, path, cell):
 
 
 def devices(cells, top, groups=GROUPS):
-    """List (group, stage, name, {terminal: node}) for every MOS of the groups."""
+    """List (group, stage, name, {terminal: node}, model) for every MOS of the groups."""
     found = []
     for path, cell, prefixes in groups:
         mapping, instances = find_instance(cells, top, path, cell)
@@ -205,7 +206,7 @@ def devices(cells, top, groups=GROUPS):
             digits = re.findall(r"(\d+)", bare)
             stage = int(digits[-1]) if group != "stack" and digits else None
             terminals = {terminal: mapping[node] for terminal, node in zip(TERMINALS, nodes)}
-            found.append((group, stage, f"{path}.{name}", terminals))
+            found.append((group, stage, f"{path}.{name}", terminals, model))
     if not found:
         raise StressError("no MOS device found in the groups")
     return found
@@ -233,20 +234,28 @@ def device_peak(waves, terminals):
     return best
 
 
+def junction_forward(waves, terminals, model):
+    """Largest forward bias of the drain and source junctions against the body."""
+    body = node_voltage(waves, terminals["b"])
+    sign = 1.0 if model == "sg13_lv_nmos" else -1.0
+    return max(float(np.max(sign * (body - node_voltage(waves, terminals[side])))) for side in ("d", "s"))
+
+
 def summarize(waves, found):
-    """Return the overall, per-group and per-stage peaks and the worst device."""
+    """Return the overall, per-group and per-stage peaks, the worst device and the well forward bias per stage."""
     if "time" not in waves:
         raise StressError("waveforms have no time vector")
-    groups, stages = {}, {}
+    groups, stages, forward = {}, {}, {}
     worst = (-1.0, "", "", 0.0)
-    for group, stage, name, terminals in found:
+    for group, stage, name, terminals, model in found:
         peak, pair, when = device_peak(waves, terminals)
         groups[group] = max(groups.get(group, 0.0), peak)
         if stage is not None:
             stages[stage] = max(stages.get(stage, 0.0), peak)
+            forward[stage] = max(forward.get(stage, 0.0), junction_forward(waves, terminals, model))
         if peak > worst[0]:
             worst = (peak, name, pair, when)
-    return worst, groups, stages
+    return worst, groups, stages, forward
 
 
 def main(argv=None):
@@ -259,7 +268,7 @@ def main(argv=None):
     try:
         cells, top = parse_subcircuits(read_netlist(arguments.netlist))
         found = devices(cells, top)
-        worst, groups, stages = summarize(read_raw(arguments.raw), found)
+        worst, groups, stages, forward = summarize(read_raw(arguments.raw), found)
     except StressError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
@@ -269,6 +278,10 @@ def main(argv=None):
         print(f"vmax_{group}_v = {groups[group]:.4f}")
     for stage in sorted(stages):
         print(f"vmax_stage{stage}_v = {stages[stage]:.4f}")
+    for stage in sorted(forward):
+        print(f"vfwd_stage{stage}_v = {forward[stage]:.4f}")
+    if forward:
+        print(f"vfwd_v = {max(forward.values()):.4f}")
     print(f"worst device {worst[1]}, terminals {worst[2]}, at {worst[3] * 1e6:.3f} us")
     return 0
 

@@ -40,11 +40,15 @@ save v(vout) v(vdd) v(en) v(dis) v(fire) v(idle)
 + v(xdut.fb) v(xdut.t2) v(xdut.t3) v(xdut.dischg)
 + v(xdut.xdischarge.n1) v(xdut.xdischarge.n2) v(xdut.xdischarge.n3) v(xdut.xdischarge.n4)
 + v(xdut.xdischarge.disb) v(xdut.xdischarge.soft)
++ v(xdut.xpump.da) v(xdut.xpump.db)
 tran 0.25n 20u
 write stress.raw
+let both = (v(xdut.xpump.da) gt 0.5) * (v(xdut.xpump.db) gt 0.5)
+meas tran both_high_s integ both from=0 to=20u
+let both_high_ns = both_high_s*1e9
 meas tran vout_peak_v max v(vout)
 meas tran vout_final_v avg v(vout) from=19.5u to=20u
-print vout_peak_v vout_final_v
+print vout_peak_v vout_final_v both_high_ns
 rusage
 .endc
 .end

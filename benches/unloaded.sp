@@ -23,19 +23,27 @@ xpump CLK EN DIS FIRE NBIAS PBIAS VDD VREF VOUT STROBE IDLE DISCHG VSS cp_pump
 .ends pump_only
 xdut clk en dis fire vdd vref vout 0 pump_only
 
+* 20 pF and the divider on the output, no load current
+cload vout 0 20p
+xdivider vout t3 t2 fb 0 cp_divider
+
 * the preset sits well below the expected output, so a pump that delivers nothing fails
 .param vpreset=4.0
 .include $ROOT/benches/preset.inc
+.ic v(fb)={vpreset/4} v(t2)={vpreset/2} v(t3)={3*vpreset/4}
 
 .control
 set num_threads=1
-save v(vout) i(vsupply)
+save v(vout) i(vsupply) v(xdut.xpump.da) v(xdut.xpump.db)
 tran 0.25n 6u
+let both = (v(xdut.xpump.da) gt 0.5) * (v(xdut.xpump.db) gt 0.5)
+meas tran both_high_s integ both from=0 to=6u
+let both_high_ns = both_high_s*1e9
 meas tran vout_v avg v(vout) from=5.5u to=6u
 meas tran vout_before avg v(vout) from=5u to=5.5u
 let vout_rise_v = vout_v - 4.0
 let drift_mv = (vout_v - vout_before)*1e3
-print vout_v vout_rise_v drift_mv
+print vout_v vout_rise_v drift_mv both_high_ns
 rusage
 .endc
 .end

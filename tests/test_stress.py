@@ -32,6 +32,30 @@ def test_known_sine(raw):
     assert "xdut.xdischarge.xm1" in text
 
 
+def test_forward_bias_of_nmos_junctions():
+    # the stage-2 nmos source swings to -0.9 V under its body at 1.2 V
+    code, figures, text = run("pump.sp", "sine.raw")
+    assert code == 0, text
+    assert figures["vfwd_stage2_v"] == pytest.approx(2.1, abs=1e-3)
+    assert figures["vfwd_stage1_v"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["vfwd_v"] == pytest.approx(2.1, abs=1e-3)
+
+
+def test_forward_bias_of_pmos_junctions():
+    # a pmos source above its NWell is forward, an nmos at zero bias is not
+    code, figures, text = run("pump.sp", "forward.raw")
+    assert code == 0, text
+    assert figures["vfwd_stage1_v"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["vfwd_stage2_v"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_reverse_bias_is_not_forward():
+    # body 1.1 V above the nmos drain and source is forward for an nmos
+    code, figures, text = run("pump.sp", "negative.raw")
+    assert code == 0, text
+    assert figures["vfwd_stage2_v"] == pytest.approx(1.1, abs=1e-3)
+
+
 def test_port_order_is_kept():
     # vdd and vout differ by 2.8 V, so a swapped port shows on the pmos
     code, figures, text = run("pump.sp", "sine.raw")

@@ -57,6 +57,12 @@ def main():
     negative["v(xdut.xpump.xcore.w2)"] = 1.2 + 1.1 * np.clip(TIME / 5e-7, 0, 1)
     write_raw("negative.raw", negative)
 
+    # pmos source 0.3 V above its NWell, every nmos junction at zero bias
+    forward = dict(base)
+    forward["v(vdd)"] = zero + 1.5
+    forward["v(xdut.xpump.xcore.a2)"] = zero + 1.2
+    write_raw("forward.raw", forward)
+
     # garbled: a value field that is not a number
     write_raw("garbled.raw", base)
     path = os.path.join(HERE, "garbled.raw")
