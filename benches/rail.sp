@@ -1,16 +1,18 @@
-cp_rail loop gain, quiescent current and enable ramp
+cp_rail regulation, idle hold, pulsed driver load and loop gain
 * supply, reference and bias
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 vreference referencesource 0 1.0
 rreference referencesource vref 10k
 vbiassupply biassupply 0 {vdd}
-ibias biassupply nbias 2u
+ibias biassupply nbias dc 2u pwl(0 2u 1.5u 2u 1.51u 0 7.5u 0 7.51u 2u)
 xbias nbias nbias 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+xbiasoff nbias idle 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
-* idle through a kit inverter
-vidleb idleb 0 dc 0 pwl(0 0 0.5u 0 0.501u {vdd})
-xidle idle idleb vdd 0 sg13g2_inv_1
+* idle from 1.5 to 7.5 us through a kit inverter
+vlogic logic 0 {vdd}
+vidleb idleb 0 dc {vdd} pwl(0 {vdd} 1.5u {vdd} 1.501u 0 7.5u 0 7.501u {vdd})
+xidle idle idleb logic 0 sg13g2_inv_1
 
 * loop break at the sense pin, closed for the transient and opened above a few mHz for the loop gain
 xdut vdd vref nbias idle vrail sense 0 cp_rail
@@ -18,30 +20,74 @@ lbreak vrail sense 1n
 cbreak sense inject 1e-18
 vinject inject 0 dc 0 ac 1
 
-* drivers at rest as the rail's own load, and their average current while firing
-xdriverA low da vrail 0 cp_driver
-xdriverB low db vrail 0 cp_driver
-xdriverC high dc vrail 0 cp_driver_aux
-xdriverD high dd vrail 0 cp_driver_aux
-vlow low 0 0
-vhigh high 0 {vdd}
+* every slot fires from 7.85 us, 350 ns after IDLE falls, as the phase generator orders the edges
+.param t0=7.85u
+vphasea phasea_b 0 dc {vdd} pulse({vdd} 0 {t0+4n} 0.5n 0.5n 47n 100n)
+vphaseb phaseb_b 0 dc {vdd} pulse({vdd} 0 {t0+54n} 0.5n 0.5n 47n 100n)
+vphasec phasec_b 0 dc 0 pulse(0 {vdd} {t0+5.5n} 0.5n 0.5n 45n 100n)
+vphased phased_b 0 dc 0 pulse(0 {vdd} {t0+55.5n} 0.5n 0.5n 45n 100n)
+xphasea pa phasea_b logic 0 sg13g2_inv_1
+xphaseb pb phaseb_b logic 0 sg13g2_inv_1
+xphasec pc phasec_b logic 0 sg13g2_inv_1
+xphased pd phased_b logic 0 sg13g2_inv_1
+
+* drivers on the rail through an ammeter, loaded as in the core
+vdrivers vrail driverrail 0
+xdriverA pa da driverrail 0 cp_driver
+xdriverB pb db driverrail 0 cp_driver
+xdriverC pc dc driverrail 0 cp_driver_aux
+xdriverD pd dd driverrail 0 cp_driver_aux
+xloadA da 0 cap_cmim w=64.5u l=64.5u m=2
+xloadB db 0 cap_cmim w=64.5u l=64.5u m=2
+xloadC dc 0 cap_cmim w=18.3u l=18.3u m=1
+xloadD dd 0 cap_cmim w=18.3u l=18.3u m=1
 iload vrail 0 0
 
 .control
 set num_threads=1
+save vdd sense vrail vref idle nbias da db dc dd i(vsupply) i(vdrivers)
+tran 0.1n 11u 0 0.25n
 
-* quiescent current and enable ramp from idle
-tran 1n 6u
-meas tran iq avg i(vsupply) from=5u to=6u
-meas tran vrail_v avg v(vrail) from=5u to=6u
-meas tran ramp_end when v(vrail)=0.9 rise=1
+* at rest in regulation
+meas tran iq avg i(vsupply) from=1u to=1.5u
+meas tran vrail_v avg v(vrail) from=1u to=1.5u
+meas tran vref_v avg v(vref) from=1u to=1.5u
 let iq_ua = -iq*1e6
-let ramp_ns = (ramp_end - 0.5u)*1e9
-print iq_ua vrail_v ramp_ns
+let offset_mv = (vrail_v - vref_v)*1e3
+print iq_ua vrail_v offset_mv
 
-* light load: bleed and drivers at rest
-let supply_v = v(vdd)[0]
-alter vidleb dc = $&supply_v
+* idle with NBIAS off
+meas tran idle_iq avg i(vsupply) from=7u to=7.5u
+meas tran vrail_idle_v avg v(vrail) from=7.4u to=7.5u
+meas tran idle_low min v(vrail) from=1.5u to=7.5u
+meas tran idle_high max v(vrail) from=1.5u to=7.5u
+meas tran aux_idle_v min v(dc) from=1.5u to=7.5u
+let idle_iq_ua = -idle_iq*1e6
+let idle_dev_mv = 1e3*max(abs(idle_low - vref_v), abs(idle_high - vref_v))
+print idle_iq_ua vrail_idle_v idle_dev_mv aux_idle_v
+
+* enable: last time VRAIL is more than 10 mV from VREF before the first slot
+let late = (time gt 7.5u) * (time lt 7.85u) * (abs(v(vrail) - vref_v) gt 0.01)
+let ramp_ns = 1e9*(vecmax(late*time) - 7.5u)
+if ramp_ns < 0
+  let ramp_ns = 0
+end
+print ramp_ns
+
+* every slot firing
+meas tran vrail_min_v min v(vrail) from=7.85u to=11u
+meas tran vrail_fire_v avg v(vrail) from=10u to=11u
+meas tran vrail_fire_max max v(vrail) from=7.85u to=11u
+meas tran idrivers avg i(vdrivers) from=10u to=11u
+meas tran ifire avg i(vsupply) from=10u to=11u
+let driver_ua = idrivers*1e6
+let fire_idd_ua = -ifire*1e6
+let vrail_fire_max_v = vrail_fire_max
+print vrail_min_v vrail_fire_v vrail_fire_max_v driver_ua fire_idd_ua
+
+* light load: drivers at rest
+let full_load = idrivers
+set full = "$&full_load"
 alter lbreak = 1e9
 alter cbreak = 1
 ac dec 20 1k 1g
@@ -55,8 +101,8 @@ let unity_light_mhz = unity_light/1e6
 print pm_light_deg unity_light_mhz
 set pm_light = "$&pm_light_deg"
 
-* full load: the drivers' average current with every slot firing
-alter iload dc = 80u
+* full load: the drivers' average current while every slot fires
+alter iload dc = $full
 ac dec 20 1k 1g
 let loop = -v(vrail)/v(sense)
 let loop_db = db(loop)

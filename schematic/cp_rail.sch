@@ -12,110 +12,136 @@ C {iopin.sym} -400 -240 0 0 {name=p5 lab=VRAIL}
 C {ipin.sym} -400 -200 0 0 {name=p6 lab=SENSE}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=VSS}
 T {sg13_lv devices take their junction areas from w and ng (as=0, pre-layout)} -420 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MT l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l1 lab=TAIL}
-C {lab_pin.sym} 20 630 0 1 {name=l2 lab=VSS}
-C {lab_pin.sym} -20 600 0 0 {name=l3 lab=NBIAS}
-C {lab_pin.sym} 20 600 0 1 {name=l4 lab=VSS}
-T {two units of the 2u/2u bias mirror: 4 uA tail} 60 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 300 0 0 {name=M1 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -280 270 0 1 {name=l5 lab=MIR}
-C {lab_pin.sym} -280 330 0 1 {name=l6 lab=TAIL}
-C {lab_pin.sym} -320 300 0 0 {name=l7 lab=SENSE}
-C {lab_pin.sym} -280 300 0 1 {name=l8 lab=VSS}
-T {2u/0.2u: short input pair keeps TAIL near 0.5 V, so X stays in saturation at 1.08 V with VREF at 1.0 V} -240 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M2 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 270 0 1 {name=l9 lab=X}
-C {lab_pin.sym} 320 330 0 1 {name=l10 lab=TAIL}
-C {lab_pin.sym} 280 300 0 0 {name=l11 lab=VREF}
-C {lab_pin.sym} 320 300 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 0 0 0 {name=MA l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -280 30 0 1 {name=l13 lab=MIR}
-C {lab_pin.sym} -280 -30 0 1 {name=l14 lab=VDD}
-C {lab_pin.sym} -320 0 0 0 {name=l15 lab=MIR}
-C {lab_pin.sym} -280 0 0 1 {name=l16 lab=VDD}
-T {10u/0.5u: wide loads keep their source-gate voltage low (headroom at 1.08 V); L=0.5u cuts leakage at 85 C} -240 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MB l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 30 0 1 {name=l17 lab=X}
-C {lab_pin.sym} 320 -30 0 1 {name=l18 lab=VDD}
-C {lab_pin.sym} 280 0 0 0 {name=l19 lab=MIR}
-C {lab_pin.sym} 320 0 0 1 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MD l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 30 0 1 {name=l21 lab=X}
-C {lab_pin.sym} 720 -30 0 1 {name=l22 lab=VDD}
-C {lab_pin.sym} 680 0 0 0 {name=l23 lab=X}
-C {lab_pin.sym} 720 0 0 1 {name=l24 lab=VDD}
-T {X only carries I(M2) - I(M1), so the pass device is off when VRAIL is at or above VREF} 760 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=M5 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 30 0 1 {name=l25 lab=Y}
-C {lab_pin.sym} 1120 -30 0 1 {name=l26 lab=VDD}
-C {lab_pin.sym} 1080 0 0 0 {name=l27 lab=X}
-C {lab_pin.sym} 1120 0 0 1 {name=l28 lab=VDD}
-T {1:1 copy of MD} 1160 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=M8 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 270 0 1 {name=l29 lab=Y}
-C {lab_pin.sym} 1120 330 0 1 {name=l30 lab=VSS}
-C {lab_pin.sym} 1080 300 0 0 {name=l31 lab=Y}
-C {lab_pin.sym} 1120 300 0 1 {name=l32 lab=VSS}
-T {1u/0.5u NMOS mirror turns the error current around to pull G down} 1160 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=M9 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 270 0 1 {name=l33 lab=G}
-C {lab_pin.sym} 1520 330 0 1 {name=l34 lab=VSS}
-C {lab_pin.sym} 1480 300 0 0 {name=l35 lab=Y}
-C {lab_pin.sym} 1520 300 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 30 0 1 {name=l37 lab=G}
-C {lab_pin.sym} 1520 -30 0 1 {name=l38 lab=VDD}
-C {lab_pin.sym} 1480 0 0 0 {name=l39 lab=G}
-C {lab_pin.sym} 1520 0 0 1 {name=l40 lab=VDD}
-T {2u diode at G: pass device is 50 times this} 1560 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 0 0 0 {name=MP l=0.13u w=100u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 30 0 1 {name=l41 lab=VRAIL}
-C {lab_pin.sym} 1920 -30 0 1 {name=l42 lab=VDD}
-C {lab_pin.sym} 1880 0 0 0 {name=l43 lab=G}
-C {lab_pin.sym} 1920 0 0 1 {name=l44 lab=VDD}
-T {100u/0.13u in 50 fingers: delivers the full driver current with 80 mV across it at 1.08 V} 1960 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 600 0 0 {name=MBL l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 570 0 1 {name=l45 lab=VRAIL}
-C {lab_pin.sym} 1920 630 0 1 {name=l46 lab=VSS}
-C {lab_pin.sym} 1880 600 0 0 {name=l47 lab=NBIAS}
-C {lab_pin.sym} 1920 600 0 1 {name=l48 lab=VSS}
-T {one 2 uA unit: minimum load that keeps the mirror chain biased at light load} 1960 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 300 0 0 {name=MC l=10u w=100u ng=10 m=10 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 330 0 1 {name=l49 lab=VRAIL}
-C {lab_pin.sym} 2320 270 0 1 {name=l50 lab=VRAIL}
-C {lab_pin.sym} 2280 300 0 0 {name=l51 lab=VSS}
-C {lab_pin.sym} 2320 300 0 1 {name=l52 lab=VRAIL}
-T {PMOS reservoir, 10000 um2 (about 120 pF): supplies the driver edges; lower gate leakage than an NMOS of the same area} 2360 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 0 0 0 {name=MIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 30 0 1 {name=l53 lab=IDLEB}
-C {lab_pin.sym} 2720 -30 0 1 {name=l54 lab=VDD}
-C {lab_pin.sym} 2680 0 0 0 {name=l55 lab=IDLE}
-C {lab_pin.sym} 2720 0 0 1 {name=l56 lab=VDD}
-T {IDLE inverter} 2760 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 300 0 0 {name=MIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2720 270 0 1 {name=l57 lab=IDLEB}
-C {lab_pin.sym} 2720 330 0 1 {name=l58 lab=VSS}
-C {lab_pin.sym} 2680 300 0 0 {name=l59 lab=IDLE}
-C {lab_pin.sym} 2720 300 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 0 0 0 {name=MOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3120 30 0 1 {name=l61 lab=G}
-C {lab_pin.sym} 3120 -30 0 1 {name=l62 lab=VDD}
-C {lab_pin.sym} 3080 0 0 0 {name=l63 lab=IDLEB}
-C {lab_pin.sym} 3120 0 0 1 {name=l64 lab=VDD}
-T {holds G at VDD while IDLE is high} 3160 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 300 0 0 {name=MDIS l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3120 270 0 1 {name=l65 lab=VRAIL}
-C {lab_pin.sym} 3120 330 0 1 {name=l66 lab=VSS}
-C {lab_pin.sym} 3080 300 0 0 {name=l67 lab=IDLE}
-C {lab_pin.sym} 3120 300 0 1 {name=l68 lab=VSS}
-T {discharges VRAIL while IDLE is high} 3160 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 970 0 0 {name=l69 lab=X}
-C {lab_pin.sym} 0 1030 0 0 {name=l70 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 1000 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 400 970 0 0 {name=l71 lab=G}
-C {lab_pin.sym} 400 1030 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 1000 0 0 {name=CW3 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 800 970 0 0 {name=l73 lab=VRAIL}
-C {lab_pin.sym} 800 1030 0 0 {name=l74 lab=VSS}
+T {IDLE is not used: the loop runs through idle on the trickle tail and holds VRAIL at VREF} -420 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MT l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=TAIL}
+C {lab_pin.sym} 20 30 0 1 {name=l2 lab=VSS}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=NBIAS}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
+T {two units of the 2u/2u bias mirror: 4 uA tail in regulation} 60 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MR l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 30 0 1 {name=l5 lab=NTR}
+C {lab_pin.sym} 420 -30 0 1 {name=l6 lab=VDD}
+C {lab_pin.sym} 380 0 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VDD}
+T {always-on trickle, about 0.2 uA: keeps the loop alive while NBIAS is off in idle} 460 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MRD l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=NTR}
+C {lab_pin.sym} 820 30 0 1 {name=l10 lab=VSS}
+C {lab_pin.sym} 780 0 0 0 {name=l11 lab=NTR}
+C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MTT l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=TAIL}
+C {lab_pin.sym} 1220 30 0 1 {name=l14 lab=VSS}
+C {lab_pin.sym} 1180 0 0 0 {name=l15 lab=NTR}
+C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
+T {trickle into the tail} 1260 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=MIR}
+C {lab_pin.sym} 1620 30 0 1 {name=l18 lab=TAIL}
+C {lab_pin.sym} 1580 0 0 0 {name=l19 lab=SENSE}
+C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VSS}
+T {short, narrow pair: its high vgs keeps TAIL low, so the pair keeps 0.1 V of vds at 1.08 V with VREF at 1.0 V} 1660 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 1 {name=l21 lab=X}
+C {lab_pin.sym} 2020 30 0 1 {name=l22 lab=TAIL}
+C {lab_pin.sym} 1980 0 0 0 {name=l23 lab=VREF}
+C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MA l=1u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 30 0 1 {name=l25 lab=MIR}
+C {lab_pin.sym} 2420 -30 0 1 {name=l26 lab=VDD}
+C {lab_pin.sym} 2380 0 0 0 {name=l27 lab=MIR}
+C {lab_pin.sym} 2420 0 0 1 {name=l28 lab=VDD}
+T {20u/1u loads: weak inversion for headroom at 1.08 V, l=1u keeps the copies within 5 mV of offset} 2460 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MD l=1u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 430 0 1 {name=l29 lab=X}
+C {lab_pin.sym} 20 370 0 1 {name=l30 lab=VDD}
+C {lab_pin.sym} -20 400 0 0 {name=l31 lab=X}
+C {lab_pin.sym} 20 400 0 1 {name=l32 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=M5 l=1u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 430 0 1 {name=l33 lab=Y}
+C {lab_pin.sym} 420 370 0 1 {name=l34 lab=VDD}
+C {lab_pin.sym} 380 400 0 0 {name=l35 lab=X}
+C {lab_pin.sym} 420 400 0 1 {name=l36 lab=VDD}
+T {copy of I(M2)} 460 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 370 0 1 {name=l37 lab=Y}
+C {lab_pin.sym} 820 430 0 1 {name=l38 lab=Y2}
+C {lab_pin.sym} 780 400 0 0 {name=l39 lab=Y}
+C {lab_pin.sym} 820 400 0 1 {name=l40 lab=VSS}
+T {cascoded diode: M9 copies exactly whatever the gate voltage, and Y sits near X so M5 matches MD} 860 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M8B l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 370 0 1 {name=l41 lab=Y2}
+C {lab_pin.sym} 1220 430 0 1 {name=l42 lab=VSS}
+C {lab_pin.sym} 1180 400 0 0 {name=l43 lab=Y2}
+C {lab_pin.sym} 1220 400 0 1 {name=l44 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M9 l=1u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 370 0 1 {name=l45 lab=G}
+C {lab_pin.sym} 1620 430 0 1 {name=l46 lab=G2}
+C {lab_pin.sym} 1580 400 0 0 {name=l47 lab=Y}
+C {lab_pin.sym} 1620 400 0 1 {name=l48 lab=VSS}
+T {pulls G down with twice I(M2)} 1660 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=M9B l=1u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 370 0 1 {name=l49 lab=G2}
+C {lab_pin.sym} 2020 430 0 1 {name=l50 lab=VSS}
+C {lab_pin.sym} 1980 400 0 0 {name=l51 lab=Y2}
+C {lab_pin.sym} 2020 400 0 1 {name=l52 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 400 0 0 {name=M10 l=1u w=20u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 430 0 1 {name=l53 lab=G}
+C {lab_pin.sym} 2420 370 0 1 {name=l54 lab=VDD}
+C {lab_pin.sym} 2380 400 0 0 {name=l55 lab=MIR}
+C {lab_pin.sym} 2420 400 0 1 {name=l56 lab=VDD}
+T {pushes G up with twice I(M1): G goes to VDD and the pass device is cut off whenever VRAIL is above VREF} 2460 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M6 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 830 0 1 {name=l57 lab=G}
+C {lab_pin.sym} 20 770 0 1 {name=l58 lab=VDD}
+C {lab_pin.sym} -20 800 0 0 {name=l59 lab=G}
+C {lab_pin.sym} 20 800 0 1 {name=l60 lab=VDD}
+T {diode at G takes 2(I2 - I1): pass device about 33 times this; a smaller diode costs phase margin at light load} 60 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=MP l=0.13u w=200u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 830 0 1 {name=l61 lab=VRAIL}
+C {lab_pin.sym} 420 770 0 1 {name=l62 lab=VDD}
+C {lab_pin.sym} 380 800 0 0 {name=l63 lab=G}
+C {lab_pin.sym} 420 800 0 1 {name=l64 lab=VDD}
+T {200u pass device: about 300 uA with 80 mV across it at 1.08 V and -20 C, with G near 0.5 V} 460 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MS l=0.13u w=0.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 830 0 1 {name=l65 lab=NAD}
+C {lab_pin.sym} 820 770 0 1 {name=l66 lab=VDD}
+C {lab_pin.sym} 780 800 0 0 {name=l67 lab=G}
+C {lab_pin.sym} 820 800 0 1 {name=l68 lab=VDD}
+T {copy of M6 into the tail: the tail grows with the load, so the drive is not capped by the 4 uA bias} 860 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MSD l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 770 0 1 {name=l69 lab=NAD}
+C {lab_pin.sym} 1220 830 0 1 {name=l70 lab=VSS}
+C {lab_pin.sym} 1180 800 0 0 {name=l71 lab=NAD}
+C {lab_pin.sym} 1220 800 0 1 {name=l72 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MTA l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 770 0 1 {name=l73 lab=TAIL}
+C {lab_pin.sym} 1620 830 0 1 {name=l74 lab=VSS}
+C {lab_pin.sym} 1580 800 0 0 {name=l75 lab=NAD}
+C {lab_pin.sym} 1620 800 0 1 {name=l76 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=MBL l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 770 0 1 {name=l77 lab=VRAIL}
+C {lab_pin.sym} 2020 830 0 1 {name=l78 lab=VSS}
+C {lab_pin.sym} 1980 800 0 0 {name=l79 lab=NBIAS}
+C {lab_pin.sym} 2020 800 0 1 {name=l80 lab=VSS}
+T {2 uA minimum load in regulation, off in idle} 2060 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 800 0 0 {name=MC l=10u w=100u ng=10 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 830 0 1 {name=l81 lab=VRAIL}
+C {lab_pin.sym} 2420 770 0 1 {name=l82 lab=VRAIL}
+C {lab_pin.sym} 2380 800 0 0 {name=l83 lab=VSS}
+C {lab_pin.sym} 2420 800 0 1 {name=l84 lab=VRAIL}
+T {pmos reservoir, 16000 um2 (about 195 pF): carries each 13 pC main edge; lower gate leakage than an nmos of the same area} 2460 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 1270 0 0 {name=l85 lab=X}
+C {lab_pin.sym} 0 1330 0 0 {name=l86 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 1300 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 400 1270 0 0 {name=l87 lab=MIR}
+C {lab_pin.sym} 400 1330 0 0 {name=l88 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 1300 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 800 1270 0 0 {name=l89 lab=G}
+C {lab_pin.sym} 800 1330 0 0 {name=l90 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 1300 0 0 {name=CW4 model=cparasitic C=80f spiceprefix=X}
+C {lab_pin.sym} 1200 1270 0 0 {name=l91 lab=VRAIL}
+C {lab_pin.sym} 1200 1330 0 0 {name=l92 lab=VSS}
+T {wire loads: G runs along the 100-finger pass device, VRAIL along the reservoir} 0 1400 0 0 0.2 0.2 {}
