@@ -41,7 +41,9 @@ xloadA da 0 cap_cmim w=64.5u l=64.5u m=2
 xloadB db 0 cap_cmim w=64.5u l=64.5u m=2
 xloadC dc 0 cap_cmim w=18.3u l=18.3u m=1
 xloadD dd 0 cap_cmim w=18.3u l=18.3u m=1
-iload vrail 0 0
+
+* the drivers draw C VRAIL per edge, so on average they load the rail as a resistor
+rload vrail 0 1e12
 
 .control
 set num_threads=1
@@ -86,7 +88,7 @@ let vrail_fire_max_v = vrail_fire_max
 print vrail_min_v vrail_fire_v vrail_fire_max_v driver_ua fire_idd_ua
 
 * light load: drivers at rest
-let full_load = idrivers
+let full_load = vrail_fire_v/idrivers
 set full = "$&full_load"
 alter lbreak = 1e9
 alter cbreak = 1
@@ -102,7 +104,7 @@ print pm_light_deg unity_light_mhz
 set pm_light = "$&pm_light_deg"
 
 * full load: the drivers' average current while every slot fires
-alter iload dc = $full
+alter rload = $full
 ac dec 20 1k 1g
 let loop = -v(vrail)/v(sense)
 let loop_db = db(loop)

@@ -104,12 +104,12 @@ C {lab_pin.sym} 420 770 0 1 {name=l62 lab=VDD}
 C {lab_pin.sym} 380 800 0 0 {name=l63 lab=G}
 C {lab_pin.sym} 420 800 0 1 {name=l64 lab=VDD}
 T {200u pass device: about 300 uA with 80 mV across it at 1.08 V and -20 C, with G near 0.5 V} 460 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MS l=0.13u w=0.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MS l=0.13u w=6u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 830 0 1 {name=l65 lab=NAD}
 C {lab_pin.sym} 820 770 0 1 {name=l66 lab=VDD}
 C {lab_pin.sym} 780 800 0 0 {name=l67 lab=G}
 C {lab_pin.sym} 820 800 0 1 {name=l68 lab=VDD}
-T {copy of M6 into the tail: the tail grows with the load, so the drive is not capped by the 4 uA bias} 860 780 0 0 0.2 0.2 {}
+T {two copies of M6 feed the tail: the tail grows with the load, so the drive is not capped by the 4 uA bias} 860 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MSD l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 1 {name=l69 lab=NAD}
 C {lab_pin.sym} 1220 830 0 1 {name=l70 lab=VSS}
@@ -120,12 +120,12 @@ C {lab_pin.sym} 1620 770 0 1 {name=l73 lab=TAIL}
 C {lab_pin.sym} 1620 830 0 1 {name=l74 lab=VSS}
 C {lab_pin.sym} 1580 800 0 0 {name=l75 lab=NAD}
 C {lab_pin.sym} 1620 800 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=MBL l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=MBL l=2u w=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 770 0 1 {name=l77 lab=VRAIL}
 C {lab_pin.sym} 2020 830 0 1 {name=l78 lab=VSS}
 C {lab_pin.sym} 1980 800 0 0 {name=l79 lab=NBIAS}
 C {lab_pin.sym} 2020 800 0 1 {name=l80 lab=VSS}
-T {2 uA minimum load in regulation, off in idle} 2060 780 0 0 0.2 0.2 {}
+T {three 2 uA units of minimum load: keep the pole at G above the unity-gain frequency at light load; off in idle} 2060 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 800 0 0 {name=MC l=10u w=100u ng=10 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 830 0 1 {name=l81 lab=VRAIL}
 C {lab_pin.sym} 2420 770 0 1 {name=l82 lab=VRAIL}
