@@ -20,16 +20,19 @@ lbreak vrail sense 1n
 cbreak sense inject 1e-18
 vinject inject 0 dc 0 ac 1
 
-* every slot fires from 7.85 us, 350 ns after IDLE falls, as the phase generator orders the edges
+* every slot fires from 7.85 to 10.85 us, 350 ns after IDLE falls, with the edges in the phase generator's order
 .param t0=7.85u
-vphasea phasea_b 0 dc {vdd} pulse({vdd} 0 {t0+4n} 0.5n 0.5n 47n 100n)
-vphaseb phaseb_b 0 dc {vdd} pulse({vdd} 0 {t0+54n} 0.5n 0.5n 47n 100n)
-vphasec phasec_b 0 dc 0 pulse(0 {vdd} {t0+5.5n} 0.5n 0.5n 45n 100n)
-vphased phased_b 0 dc 0 pulse(0 {vdd} {t0+55.5n} 0.5n 0.5n 45n 100n)
-xphasea pa phasea_b logic 0 sg13g2_inv_1
-xphaseb pb phaseb_b logic 0 sg13g2_inv_1
-xphasec pc phasec_b logic 0 sg13g2_inv_1
-xphased pd phased_b logic 0 sg13g2_inv_1
+vwindow window 0 dc 0 pwl(0 0 7.8u 0 7.8005u {vdd} 10.852u {vdd} 10.8525u 0)
+vphasea phasea 0 dc 0 pulse(0 {vdd} {t0+4n} 0.5n 0.5n 47n 100n)
+vphaseb phaseb 0 dc 0 pulse(0 {vdd} {t0+54n} 0.5n 0.5n 47n 100n)
+vphasec phasec 0 dc 0 pulse(0 {vdd} {t0+5.5n} 0.5n 0.5n 45n 100n)
+vphased phased 0 dc 0 pulse(0 {vdd} {t0+55.5n} 0.5n 0.5n 45n 100n)
+xgatea pa_b phasea window logic 0 sg13g2_nand2_1
+xgateb pb_b phaseb window logic 0 sg13g2_nand2_1
+xphasea pa pa_b logic 0 sg13g2_inv_1
+xphaseb pb pb_b logic 0 sg13g2_inv_1
+xphasec pc phasec window logic 0 sg13g2_nand2_1
+xphased pd phased window logic 0 sg13g2_nand2_1
 
 * drivers on the rail through an ammeter, loaded as in the core
 vdrivers vrail driverrail 0
@@ -48,7 +51,7 @@ rload vrail 0 1e12
 .control
 set num_threads=1
 save vdd sense vrail vref idle nbias da db dc dd i(vsupply) i(vdrivers)
-tran 0.1n 11u 0 0.25n
+tran 0.1n 12u 0 0.25n
 
 * at rest in regulation
 meas tran iq avg i(vsupply) from=1u to=1.5u
@@ -76,16 +79,17 @@ if ramp_ns < 0
 end
 print ramp_ns
 
-* every slot firing
-meas tran vrail_min_v min v(vrail) from=7.85u to=11u
-meas tran vrail_fire_v avg v(vrail) from=10u to=11u
-meas tran vrail_fire_max max v(vrail) from=7.85u to=11u
-meas tran idrivers avg i(vdrivers) from=10u to=11u
-meas tran ifire avg i(vsupply) from=10u to=11u
+* every slot firing, then released
+meas tran vrail_min_v min v(vrail) from=7.85u to=10.85u
+meas tran vrail_fire_v avg v(vrail) from=9.85u to=10.85u
+meas tran idrivers avg i(vdrivers) from=9.85u to=10.85u
+meas tran ifire avg i(vsupply) from=9.85u to=10.85u
+meas tran vrail_release_v max v(vrail) from=10.85u to=12u
+meas tran vrail_end_v avg v(vrail) from=11.9u to=12u
 let driver_ua = idrivers*1e6
 let fire_idd_ua = -ifire*1e6
-let vrail_fire_max_v = vrail_fire_max
-print vrail_min_v vrail_fire_v vrail_fire_max_v driver_ua fire_idd_ua
+let release_mv = (vrail_release_v - vref_v)*1e3
+print vrail_min_v vrail_fire_v driver_ua fire_idd_ua vrail_release_v release_mv vrail_end_v
 
 * light load: drivers at rest
 let full_load = vrail_fire_v/idrivers

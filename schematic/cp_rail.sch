@@ -64,24 +64,24 @@ C {lab_pin.sym} 420 370 0 1 {name=l34 lab=VDD}
 C {lab_pin.sym} 380 400 0 0 {name=l35 lab=X}
 C {lab_pin.sym} 420 400 0 1 {name=l36 lab=VDD}
 T {copy of I(M2)} 460 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M8 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l37 lab=Y}
 C {lab_pin.sym} 820 430 0 1 {name=l38 lab=Y2}
 C {lab_pin.sym} 780 400 0 0 {name=l39 lab=Y}
 C {lab_pin.sym} 820 400 0 1 {name=l40 lab=VSS}
 T {cascoded diode: M9 copies exactly whatever the gate voltage, and Y sits near X so M5 matches MD} 860 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M8B l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M8B l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=l41 lab=Y2}
 C {lab_pin.sym} 1220 430 0 1 {name=l42 lab=VSS}
 C {lab_pin.sym} 1180 400 0 0 {name=l43 lab=Y2}
 C {lab_pin.sym} 1220 400 0 1 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M9 l=1u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M9 l=1u w=8u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 1 {name=l45 lab=G}
 C {lab_pin.sym} 1620 430 0 1 {name=l46 lab=G2}
 C {lab_pin.sym} 1580 400 0 0 {name=l47 lab=Y}
 C {lab_pin.sym} 1620 400 0 1 {name=l48 lab=VSS}
 T {pulls G down with twice I(M2)} 1660 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=M9B l=1u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=M9B l=1u w=8u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 370 0 1 {name=l49 lab=G2}
 C {lab_pin.sym} 2020 430 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} 1980 400 0 0 {name=l51 lab=Y2}
@@ -92,19 +92,19 @@ C {lab_pin.sym} 2420 370 0 1 {name=l54 lab=VDD}
 C {lab_pin.sym} 2380 400 0 0 {name=l55 lab=MIR}
 C {lab_pin.sym} 2420 400 0 1 {name=l56 lab=VDD}
 T {pushes G up with twice I(M1): G goes to VDD and the pass device is cut off whenever VRAIL is above VREF} 2460 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M6 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M6 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 830 0 1 {name=l57 lab=G}
 C {lab_pin.sym} 20 770 0 1 {name=l58 lab=VDD}
 C {lab_pin.sym} -20 800 0 0 {name=l59 lab=G}
 C {lab_pin.sym} 20 800 0 1 {name=l60 lab=VDD}
-T {diode at G takes 2(I2 - I1): pass device about 33 times this; a smaller diode costs phase margin at light load} 60 780 0 0 0.2 0.2 {}
+T {diode at G takes 2(I2 - I1): pass device 25 times this; a smaller diode costs phase margin at light load} 60 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=MP l=0.13u w=200u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 830 0 1 {name=l61 lab=VRAIL}
 C {lab_pin.sym} 420 770 0 1 {name=l62 lab=VDD}
 C {lab_pin.sym} 380 800 0 0 {name=l63 lab=G}
 C {lab_pin.sym} 420 800 0 1 {name=l64 lab=VDD}
 T {200u pass device: about 300 uA with 80 mV across it at 1.08 V and -20 C, with G near 0.5 V} 460 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MS l=0.13u w=6u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MS l=0.13u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 830 0 1 {name=l65 lab=NAD}
 C {lab_pin.sym} 820 770 0 1 {name=l66 lab=VDD}
 C {lab_pin.sym} 780 800 0 0 {name=l67 lab=G}
