@@ -12,7 +12,7 @@ C {iopin.sym} -400 -240 0 0 {name=p5 lab=VRAIL}
 C {ipin.sym} -400 -200 0 0 {name=p6 lab=SENSE}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=VSS}
 T {sg13_lv devices take their junction areas from w and ng (as=0, pre-layout)} -420 -700 0 0 0.2 0.2 {}
-T {IDLE is not used: the loop runs through idle on the trickle tail and holds VRAIL at VREF} -420 -660 0 0 0.2 0.2 {}
+T {IDLE is not used, the loop holds VRAIL at VREF through idle on the trickle tail} -420 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MT l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=TAIL}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=VSS}
@@ -24,7 +24,7 @@ C {lab_pin.sym} 420 30 0 1 {name=l5 lab=NTR}
 C {lab_pin.sym} 420 -30 0 1 {name=l6 lab=VDD}
 C {lab_pin.sym} 380 0 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VDD}
-T {always-on trickle, about 0.2 uA: keeps the loop alive while NBIAS is off in idle} 460 -20 0 0 0.2 0.2 {}
+T {always-on trickle of about 0.3 uA at tt keeps the loop alive while NBIAS is off in idle} 460 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MRD l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=NTR}
 C {lab_pin.sym} 820 30 0 1 {name=l10 lab=VSS}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=MIR}
 C {lab_pin.sym} 1620 30 0 1 {name=l18 lab=TAIL}
 C {lab_pin.sym} 1580 0 0 0 {name=l19 lab=SENSE}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VSS}
-T {short, narrow pair: its high vgs keeps TAIL low, so the pair keeps 0.1 V of vds at 1.08 V with VREF at 1.0 V} 1660 -20 0 0 0.2 0.2 {}
+T {short, narrow pair with a high vgs keeps TAIL low, so it has 0.2 V of vds at 1.08 V with VREF at 1.0 V} 1660 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l21 lab=X}
 C {lab_pin.sym} 2020 30 0 1 {name=l22 lab=TAIL}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 2420 30 0 1 {name=l25 lab=MIR}
 C {lab_pin.sym} 2420 -30 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} 2380 0 0 0 {name=l27 lab=MIR}
 C {lab_pin.sym} 2420 0 0 1 {name=l28 lab=VDD}
-T {20u/1u loads: weak inversion for headroom at 1.08 V, l=1u keeps the copies within 5 mV of offset} 2460 -20 0 0 0.2 0.2 {}
+T {20u/1u loads in weak inversion leave headroom at 1.08 V, and l=1u keeps the copies within 5 mV of offset} 2460 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MD l=1u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l29 lab=X}
 C {lab_pin.sym} 20 370 0 1 {name=l30 lab=VDD}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 820 370 0 1 {name=l37 lab=Y}
 C {lab_pin.sym} 820 430 0 1 {name=l38 lab=Y2}
 C {lab_pin.sym} 780 400 0 0 {name=l39 lab=Y}
 C {lab_pin.sym} 820 400 0 1 {name=l40 lab=VSS}
-T {cascoded diode: M9 copies exactly whatever the gate voltage, and Y sits near X so M5 matches MD} 860 380 0 0 0.2 0.2 {}
+T {cascoded diode, so M9 copies whatever the voltage on G and Y sits near X, where M5 matches MD} 860 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M8B l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=l41 lab=Y2}
 C {lab_pin.sym} 1220 430 0 1 {name=l42 lab=VSS}
@@ -91,25 +91,25 @@ C {lab_pin.sym} 2420 430 0 1 {name=l53 lab=G}
 C {lab_pin.sym} 2420 370 0 1 {name=l54 lab=VDD}
 C {lab_pin.sym} 2380 400 0 0 {name=l55 lab=MIR}
 C {lab_pin.sym} 2420 400 0 1 {name=l56 lab=VDD}
-T {pushes G up with twice I(M1): G goes to VDD and the pass device is cut off whenever VRAIL is above VREF} 2460 380 0 0 0.2 0.2 {}
+T {pushes G up with twice I(M1), so the pass device is cut off whenever VRAIL is above VREF} 2460 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M6 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 830 0 1 {name=l57 lab=G}
 C {lab_pin.sym} 20 770 0 1 {name=l58 lab=VDD}
 C {lab_pin.sym} -20 800 0 0 {name=l59 lab=G}
 C {lab_pin.sym} 20 800 0 1 {name=l60 lab=VDD}
-T {diode at G takes 2(I2 - I1): pass device 25 times this; a smaller diode costs phase margin at light load} 60 780 0 0 0.2 0.2 {}
+T {diode at G takes 2(I2 - I1) and the pass device is 25 times its size, a smaller diode costs phase margin at light load} 60 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=MP l=0.13u w=200u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 830 0 1 {name=l61 lab=VRAIL}
 C {lab_pin.sym} 420 770 0 1 {name=l62 lab=VDD}
 C {lab_pin.sym} 380 800 0 0 {name=l63 lab=G}
 C {lab_pin.sym} 420 800 0 1 {name=l64 lab=VDD}
-T {200u pass device: about 300 uA with 80 mV across it at 1.08 V and -20 C, with G near 0.5 V} 460 780 0 0 0.2 0.2 {}
+T {200u pass device gives about 300 uA with 80 mV across it at 1.08 V and -20 C, with G near 0.5 V} 460 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MS l=0.13u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 830 0 1 {name=l65 lab=NAD}
 C {lab_pin.sym} 820 770 0 1 {name=l66 lab=VDD}
 C {lab_pin.sym} 780 800 0 0 {name=l67 lab=G}
 C {lab_pin.sym} 820 800 0 1 {name=l68 lab=VDD}
-T {two copies of M6 feed the tail: the tail grows with the load, so the drive is not capped by the 4 uA bias} 860 780 0 0 0.2 0.2 {}
+T {two copies of M6 feed the tail, which grows with the load, so the drive is not capped by the 4 uA bias} 860 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MSD l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 1 {name=l69 lab=NAD}
 C {lab_pin.sym} 1220 830 0 1 {name=l70 lab=VSS}
@@ -125,13 +125,13 @@ C {lab_pin.sym} 2020 770 0 1 {name=l77 lab=VRAIL}
 C {lab_pin.sym} 2020 830 0 1 {name=l78 lab=VSS}
 C {lab_pin.sym} 1980 800 0 0 {name=l79 lab=NBIAS}
 C {lab_pin.sym} 2020 800 0 1 {name=l80 lab=VSS}
-T {three 2 uA units of minimum load: keep the pole at G above the unity-gain frequency at light load; off in idle} 2060 780 0 0 0.2 0.2 {}
+T {three 2 uA units of minimum load keep the pole at G above the unity-gain frequency at light load, off in idle} 2060 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 800 0 0 {name=MC l=10u w=100u ng=10 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 830 0 1 {name=l81 lab=VRAIL}
 C {lab_pin.sym} 2420 770 0 1 {name=l82 lab=VRAIL}
 C {lab_pin.sym} 2380 800 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 2420 800 0 1 {name=l84 lab=VRAIL}
-T {pmos reservoir, 16000 um2 (about 195 pF): carries each 13 pC main edge; lower gate leakage than an nmos of the same area} 2460 780 0 0 0.2 0.2 {}
+T {pmos reservoir of 16000 um2 (about 195 pF) carries each 13 pC main edge, with less gate leakage than an nmos} 2460 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 1270 0 0 {name=l85 lab=X}
 C {lab_pin.sym} 0 1330 0 0 {name=l86 lab=VSS}
