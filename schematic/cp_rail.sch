@@ -36,13 +36,13 @@ C {lab_pin.sym} 1220 30 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 1180 0 0 0 {name=l15 lab=NTR}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
 T {trickle into the tail} 1260 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=MIR}
 C {lab_pin.sym} 1620 30 0 1 {name=l18 lab=TAIL}
 C {lab_pin.sym} 1580 0 0 0 {name=l19 lab=SENSE}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VSS}
-T {short, narrow pair with a high vgs keeps TAIL low, so it has 0.2 V of vds at 1.08 V with VREF at 1.0 V} 1660 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {short pair with a high vgs keeps TAIL low, so it has 0.2 V of vds at 1.08 V with VREF at 1.0 V, and 4u keeps it near weak inversion at the 30 uA tail of full load} 1660 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l21 lab=X}
 C {lab_pin.sym} 2020 30 0 1 {name=l22 lab=TAIL}
 C {lab_pin.sym} 1980 0 0 0 {name=l23 lab=VREF}
@@ -92,19 +92,19 @@ C {lab_pin.sym} 2420 370 0 1 {name=l54 lab=VDD}
 C {lab_pin.sym} 2380 400 0 0 {name=l55 lab=MIR}
 C {lab_pin.sym} 2420 400 0 1 {name=l56 lab=VDD}
 T {pushes G up with twice I(M1), so the pass device is cut off whenever VRAIL is above VREF} 2460 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M6 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M6 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 830 0 1 {name=l57 lab=G}
 C {lab_pin.sym} 20 770 0 1 {name=l58 lab=VDD}
 C {lab_pin.sym} -20 800 0 0 {name=l59 lab=G}
 C {lab_pin.sym} 20 800 0 1 {name=l60 lab=VDD}
-T {diode at G takes 2(I2 - I1) and the pass device is 25 times its size, a smaller diode costs phase margin at light load} 60 780 0 0 0.2 0.2 {}
+T {diode at G takes 2(I2 - I1) and the pass device is 20 times its size, a smaller diode costs phase margin at light load} 60 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=MP l=0.13u w=200u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 830 0 1 {name=l61 lab=VRAIL}
 C {lab_pin.sym} 420 770 0 1 {name=l62 lab=VDD}
 C {lab_pin.sym} 380 800 0 0 {name=l63 lab=G}
 C {lab_pin.sym} 420 800 0 1 {name=l64 lab=VDD}
 T {200u pass device gives about 300 uA with 80 mV across it at 1.08 V and -20 C, with G near 0.5 V} 460 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MS l=0.13u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MS l=0.13u w=10u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 830 0 1 {name=l65 lab=NAD}
 C {lab_pin.sym} 820 770 0 1 {name=l66 lab=VDD}
 C {lab_pin.sym} 780 800 0 0 {name=l67 lab=G}
@@ -120,12 +120,12 @@ C {lab_pin.sym} 1620 770 0 1 {name=l73 lab=TAIL}
 C {lab_pin.sym} 1620 830 0 1 {name=l74 lab=VSS}
 C {lab_pin.sym} 1580 800 0 0 {name=l75 lab=NAD}
 C {lab_pin.sym} 1620 800 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=MBL l=2u w=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=MBL l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 770 0 1 {name=l77 lab=VRAIL}
 C {lab_pin.sym} 2020 830 0 1 {name=l78 lab=VSS}
 C {lab_pin.sym} 1980 800 0 0 {name=l79 lab=NBIAS}
 C {lab_pin.sym} 2020 800 0 1 {name=l80 lab=VSS}
-T {three 2 uA units of minimum load keep the pole at G above the unity-gain frequency at light load, off in idle} 2060 780 0 0 0.2 0.2 {}
+T {two 2 uA units of minimum load keep the pole at G above the unity-gain frequency at light load, off in idle} 2060 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 800 0 0 {name=MC l=10u w=100u ng=10 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 830 0 1 {name=l81 lab=VRAIL}
 C {lab_pin.sym} 2420 770 0 1 {name=l82 lab=VRAIL}
