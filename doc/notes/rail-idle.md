@@ -8,10 +8,10 @@ The rail bench holds IDLE high with NBIAS at 0 V from 1.5 to 7.5 us:
 
 | corner | vrail_idle_v after 6 us | largest departure from VREF | idle_iq_ua |
 |---|---|---|---|
-| tt | 1.0004 V | 4.5 mV | 2.18 |
-| slow | 0.9992 V | 4.1 mV | 1.07 |
-| fast | 1.0042 V | 7.1 mV | 5.90 |
-| ss, 1.32 V, 85 C | 1.0014 V | 6.7 mV | 1.36 |
-| ff, 1.08 V, -20 C | 0.9987 V | 2.4 mV | 3.61 |
+| tt | 1.0000 V | 3.8 mV | 2.32 |
+| slow | 0.9992 V | 2.9 mV | 1.15 |
+| fast | 1.0036 V | 6.1 mV | 6.25 |
+| ss, 1.32 V, 85 C | 1.0010 V | 5.7 mV | 1.50 |
+| ff, 1.08 V, -20 C | 0.9984 V | 2.5 mV | 3.86 |
 
 VRAIL never leaves 10 mV of VREF after IDLE falls (ramp_ns is 0 at every corner), so the first slot after enable sees the full rail and the settling count after enable need not cover a rail ramp.
