@@ -1,6 +1,6 @@
 # cp_rail: phase margin at light load
 
-The rail's dominant pole is the reservoir, and the second is the pass device's gate node G, whose conductance is that of the diode M6 carrying a 25th of the pass current. At light load M6 carries well under 1 uA, so the pole at G falls towards the unity-gain frequency. A loop-gain sweep at tt with no load of the variant with 30u/1.5u loads and a 2u diode showed the phase at -94 deg at 100 kHz, -145 deg at 1 MHz and -178 deg at 3 MHz. In the variant with a 6u diode and 20u/1u loads, the responses at G and X to the sensed rail roll off near 1.7 and 2.3 MHz.
+The rail's dominant pole is the reservoir, and the second is the pass device's gate node G, whose conductance is that of the diode M6 carrying a fixed fraction of the pass current (a 20th in the final schematic). At light load M6 carries well under 1 uA, so the pole at G falls towards the unity-gain frequency. A loop-gain sweep at tt with no load of the variant with 30u/1.5u loads and a 2u diode showed the phase at -94 deg at 100 kHz, -145 deg at 1 MHz and -178 deg at 3 MHz. In the variant with a 6u diode and 20u/1u loads, the responses at G and X to the sensed rail roll off near 1.7 and 2.3 MHz.
 
 | variant | pm light / full, tt (deg) | source |
 |---|---|---|
@@ -14,7 +14,7 @@ The rail's dominant pole is the reservoir, and the second is the pass device's g
 | 8u diode, 8u Y stack, three bleed units | 56.2 / 64.6 | rail bench |
 | 4u pair, 10u diode, two bleed units (final) | 56.3 / 64.4 | rail bench |
 
-A larger diode lowers the pass-to-diode ratio and raises the pole at G, but costs drive at slow (see the note on the rail's drive). Shorter loads raise the poles at X and MIR but cost offset. The bleed raises the pass current at rest and with it the conductance at G. A larger mirror gain at G (three instead of two) or a smaller tail with a stronger adaptive copy each gave more drive at slow, and each brought the light-load margin at tt below 45 deg (38.6 to 45.8 deg, loop-gain deck).
+A larger diode lowers the pass-to-diode ratio and raises the pole at G, but costs drive at slow (see the note on the rail's drive). Shorter loads raise the poles at X and MIR but cost offset. The bleed raises the pass current at rest and with it the conductance at G. A larger mirror gain at G (three instead of two) or a smaller tail with a stronger adaptive copy each gave more drive at slow, and each cut the light-load margin at tt to between 38.6 and 45.8 deg (loop-gain deck), which leaves nothing for the crossings.
 
 The final schematic gives, in the rail bench, 56.3 / 64.4 deg at tt, 71.2 / 84.9 at slow, 58.3 / 54.3 at fast, 50.4 / 62.2 at ss, 1.32 V, 85 C and 62.9 / 77.3 at ff, 1.08 V, -20 C (light / full). The lowest, 50.4 deg, is at the slow, hot crossing. A wider pair (8u) gave more drive at slow but brought the fast margin at 100 uA to 46 deg (loop-gain deck), so 4u was kept.
 

@@ -47,7 +47,7 @@ Rail bench (benches/rail.sp), final schematic. tt, slow and fast are `signoff si
 | unity_full_mhz | 10.0 | 6.5 | 10.1 | 10.1 | 8.0 |
 | ramp_ns (VRAIL more than 10 mV from VREF after IDLE falls) | 0 | 0 | 0 | 0 | 0 |
 
-The lowest VRAIL falls in the first slots after enable at tt and fast, and in the steady firing at slow, where the average rail sits 51 mV below VREF because the loop's gain is lowest there. The quiescent current is above the 10 uA that the architecture budgets for the rail, because the bleed for phase margin costs 5 uA and the two-times copies at G another 6 uA. While every slot fires, the adaptive tail and its copies draw 130 to 160 uA on top of the drivers' current. In regulation, where slots fire sparsely, most of that returns to rest.
+The lowest VRAIL falls in the first slots after enable at tt and fast, and in the steady firing at slow, where the average rail sits 51 mV below VREF because the loop's gain is lowest there. The quiescent current is above the 10 uA that the architecture budgets for the rail, because the bleed for phase margin costs 5 uA and the two-times copies at G another 6 uA. While every slot fires, the adaptive tail and its copies draw 130 to 160 uA on top of the drivers' current. In regulation slots fire sparsely, so this overhead is drawn only during the bursts.
 
 The reservoir is 16 devices of 100u/10u (16000 um2, about 195 pF at 1.0 V), about the area of the core's pumping capacitors. It carries each 13 pC main edge with about 70 mV of droop.
 
