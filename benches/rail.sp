@@ -7,6 +7,8 @@ rreference referencesource vref 10k
 vbiassupply biassupply 0 {vdd}
 ibias biassupply nbias dc 2u pwl(0 2u 1.5u 2u 1.51u 0 7.5u 0 7.51u 2u)
 xbias nbias nbias 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+
+* NBIAS clamped to VSS in idle, as cp_bias does
 xbiasoff nbias idle 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 * idle from 1.5 to 7.5 us through a kit inverter
@@ -91,9 +93,11 @@ let fire_idd_ua = -ifire*1e6
 let release_mv = (vrail_release_v - vref_v)*1e3
 print vrail_min_v vrail_fire_v driver_ua fire_idd_ua vrail_release_v release_mv vrail_end_v
 
-* light load: drivers at rest
+* the drivers' equivalent resistance while firing
 let full_load = vrail_fire_v/idrivers
 set full = "$&full_load"
+
+* light load: drivers at rest
 alter lbreak = 1e9
 alter cbreak = 1
 ac dec 20 1k 1g
@@ -107,7 +111,7 @@ let unity_light_mhz = unity_light/1e6
 print pm_light_deg unity_light_mhz
 set pm_light = "$&pm_light_deg"
 
-* full load: the drivers' average current while every slot fires
+* full load: the drivers' average while every slot fires
 alter rload = $full
 ac dec 20 1k 1g
 let loop = -v(vrail)/v(sense)
