@@ -51,6 +51,20 @@ The lowest VRAIL falls in the first slots after enable at tt and fast, and in th
 
 The reservoir is 16 devices of 100u/10u (16000 um2, about 195 pF at 1.0 V), about the area of the core's pumping capacitors. It carries each 13 pC main edge with about 70 mV of droop.
 
+## Whole circuit
+
+A hand-run copy of the rise bench, with the other blocks as they stand on this branch and VRAIL measured, gave the following. Before enable VRAIL already sits at VREF, held through idle.
+
+| figure | tt | slow |
+|---|---|---|
+| rise_us | 4.92 | 5.97 |
+| vout_end_v | 4.014 | 4.002 |
+| lowest VRAIL after enable | 0.945 V | 0.941 V |
+| average VRAIL, 1 to 16 us | 0.987 V | 0.976 V |
+| VRAIL at 0.45 us, before enable | 1.004 V | 0.999 V |
+
+The earlier slow rise ended at 3.15 V with VRAIL at 0.61 to 0.75 V. The operating point at slow needed gmin stepping to fail over to source stepping before the transient started.
+
 ## Attempts
 
 Each row is one schematic variant. Offsets come from an operating-point deck (the rail and the drivers at rest, with no load or a 270 uA current load) and the other figures from hand-run copies of the rail bench, unless the run is named. The loop-gain deck named in the other rail notes is the operating-point deck with the loop opened at SENSE as in the rail bench, swept at 0, 100, 270 and 600 uA.
