@@ -4,13 +4,27 @@ phase generator timing through the clock drivers
 vdd vdd_src 0 {vdd}
 rdd vdd_src vdd 1
 xbias vdd idle nbias pbias 0 cp_bias
-xgen clk en dis fire nbias pbias vdd pa pb pc pd strobe idle dischg 0 cp_phasegen
+xgen clk en dis fire nbias pbias vref biasset biassense vrail_gen vdd pa pb pc pd strobe idle dischg 0 cp_phasegen
+vgenrail vrail vrail_gen 0
+
+* delay bias loop, opened above a few mHz for the loop gain
+lbreak biasset biassense 1n
+cbreak biassense inject 1e-18
+vinject inject 0 dc 0 ac 1
+
+* reference and driver rail
+vreference reference_src 0 1.0
+rreference reference_src vref 10k
+vddrail vddrail_src 0 {vdd}
+rddrail vddrail_src vddrail 1
+xrail vddrail vref nbias idle vrail vrail 0 cp_rail
+xwirerail vrail 0 cparasitic c=150f
 
 * stimulus
 vlogic vlogic 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
 rclk clk_src clk 50
-ven en_b 0 pwl(0 {vdd} 150n {vdd} 151n 0 1725n 0 1726n {vdd})
+ven en_b 0 dc {vdd} pwl(0 {vdd} 150n {vdd} 151n 0 1725n 0 1726n {vdd})
 xen en en_b vlogic 0 sg13g2_inv_1
 vdis dis_b 0 pwl(0 {vdd} 1900n {vdd} 1901n 0)
 xdis dis dis_b vlogic 0 sg13g2_inv_1
@@ -20,9 +34,7 @@ vfire fire_b 0 pwl(0 0 1322.5n 0 1323.5n {vdd} 1372.5n {vdd} 1373.5n 0 1422.5n 0
 + 1522.5n {vdd} 1523.5n 0 1622.5n 0 1623.5n {vdd} 1672.5n {vdd} 1673.5n 0)
 xfire fire fire_b vlogic 0 sg13g2_inv_1
 
-* drivers on a 1.0 V rail and their loads
-vrail rail_src 0 1.0
-rrail rail_src vrail 1
+* drivers and their loads
 xdrva pa oa vrail 0 cp_driver
 xdrvb pb ob vrail 0 cp_driver
 xdrvc pc oc vrail 0 cp_driver_aux
@@ -34,11 +46,12 @@ xloadd od 0 cap_cmim w=18.3u l=18.3u m=1
 
 .control
 set num_threads=1
-save oa ob oc od idle dischg strobe xgen.gap vlogic i(vdd)
+save oa ob oc od idle dischg strobe xgen.gap vlogic vrail biasset biassense nbias i(vdd) i(vgenrail)
 tran 0.1n 2000n uic
 
-* thresholds on the 1.0 V rail
-let swing = 1.0
+* thresholds on the rail as it runs
+meas tran rail_v avg v(vrail) from=700n to=1300n
+let swing = rail_v
 let low = 0.1*swing
 let mid = 0.5*swing
 let high = 0.9*swing
@@ -146,6 +159,16 @@ while slot < 12
 end
 
 meas tran iavg avg i(vdd) from=720n to=1320n
+meas tran igenrail avg i(vgenrail) from=720n to=1320n
+
+* delay bias start-up, from NBIAS rising to BIASSET within 1% of its value while firing
+meas tran bias_set_v avg v(biasset) from=700n to=1300n
+meas tran bias_peak_v max v(biasset) from=0 to=700n
+meas tran nbias_on avg v(nbias) from=700n to=1300n
+let nbias_half = 0.5*nbias_on
+meas tran tstart when v(nbias)=$&nbias_half rise=1
+let settled = 0.99*bias_set_v
+meas tran tsettled when v(biasset)=$&settled rise=1
 
 * pattern window: expected fires per slot from 1320 ns
 let plan = vector(8)
@@ -203,6 +226,8 @@ let main_fall_ns = mfall*1e9
 let aux_fall_ns = afall*1e9
 let aux_rise_ns = arise*1e9
 let idd_ua = -iavg*1e6
+let gen_rail_ua = igenrail*1e6
+let bias_start_ns = (tsettled - tstart)*1e9
 let strobe_to_sample_ns = sample*1e9
 let sequence_ns = sequence*1e9
 let idle_delay_ns = (tidle - 1725e-9)*1e9
@@ -246,6 +271,28 @@ echo "idle_main_max_v = $&idle_main_max_v"
 echo "idle_aux_min_v = $&idle_aux_min_v"
 echo "dischg_before_dis_v = $&dischg_pre"
 echo "dischg_v = $&dischg_end"
+echo "rail_v = $&rail_v"
+echo "gen_rail_ua = $&gen_rail_ua"
+echo "bias_set_v = $&bias_set_v"
+echo "bias_peak_v = $&bias_peak_v"
+echo "bias_start_ns = $&bias_start_ns"
+
+* delay bias loop gain with EN high, opened at BIASSENSE
+alter ven dc = 0
+alter lbreak = 1e9
+alter cbreak = 1
+ac dec 20 1k 1g
+let loop = -v(biasset)/v(biassense)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac loop_dc_db find loop_db at=1k
+meas ac unity when loop_db=0 fall=1
+meas ac phase_unity find loop_phase at=unity
+let bias_pm_deg = 180 + phase_unity
+let bias_unity_mhz = unity/1e6
+echo "bias_loop_db = $&loop_dc_db"
+echo "bias_unity_mhz = $&bias_unity_mhz"
+echo "bias_pm_deg = $&bias_pm_deg"
 rusage
 .endc
 .end

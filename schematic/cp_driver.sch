@@ -21,36 +21,36 @@ C {lab_pin.sym} 20 230 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} -20 200 0 0 {name=l7 lab=IN}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=VSS}
 T {input high reaches VDD (above VRAIL), which only turns the PMOS harder off, so no static current} 60 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l9 lab=n2}
 C {lab_pin.sym} 420 -30 0 1 {name=l10 lab=VRAIL}
 C {lab_pin.sym} 380 0 0 0 {name=l11 lab=n1}
 C {lab_pin.sym} 420 0 0 1 {name=l12 lab=VRAIL}
-T {taper of about 4} 460 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MN2 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {taper of about 6} 460 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MN2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 1 {name=l13 lab=n2}
 C {lab_pin.sym} 420 230 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 380 200 0 0 {name=l15 lab=n1}
 C {lab_pin.sym} 420 200 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP3 l=0.13u w=14u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP3 l=0.13u w=28u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l17 lab=n3}
 C {lab_pin.sym} 820 -30 0 1 {name=l18 lab=VRAIL}
 C {lab_pin.sym} 780 0 0 0 {name=l19 lab=n2}
 C {lab_pin.sym} 820 0 0 1 {name=l20 lab=VRAIL}
-T {taper of about 3} 860 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MN3 l=0.13u w=7u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {taper of about 5} 860 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MN3 l=0.13u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l21 lab=n3}
 C {lab_pin.sym} 820 230 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 780 200 0 0 {name=l23 lab=n2}
 C {lab_pin.sym} 820 200 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP4 l=0.13u w=42u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 1 {name=l25 lab=OUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP4 l=0.13u w=126u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 1 {name=l25 lab=UP}
 C {lab_pin.sym} 1220 -30 0 1 {name=l26 lab=VRAIL}
 C {lab_pin.sym} 1180 0 0 0 {name=l27 lab=n3}
 C {lab_pin.sym} 1220 0 0 1 {name=l28 lab=VRAIL}
-T {last stage sets the edge: 21u/42u gives 2.0 to 4.1 ns (10-90%) into 12.8 pF over the corners} 1260 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MN4 l=0.13u w=21u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 1 {name=l29 lab=OUT}
+T {last stage about 25 ohm, a third of the output resistance, so rppd sets most of the edge} 1260 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MN4 l=0.13u w=63u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 1 {name=l29 lab=DN}
 C {lab_pin.sym} 1220 230 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 1180 200 0 0 {name=l31 lab=n3}
 C {lab_pin.sym} 1220 200 0 1 {name=l32 lab=VSS}
@@ -62,3 +62,11 @@ C {lab_pin.sym} 400 470 0 0 {name=l35 lab=OUT}
 C {lab_pin.sym} 400 530 0 0 {name=l36 lab=VSS}
 T {output wire inside the cell} 440 480 0 0 0.2 0.2 {}
 T {load: five pumping capacitors, about 12.8 pF with plate and wire parasitics} -220 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 100 0 0 {name=RU w=40e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 70 0 1 {name=r1 lab=UP}
+C {lab_pin.sym} 1500 130 0 1 {name=r2 lab=OUT}
+C {sg13g2_pr/rppd.sym} 1700 100 0 0 {name=RD w=40e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 70 0 1 {name=r3 lab=DN}
+C {lab_pin.sym} 1700 130 0 1 {name=r4 lab=OUT}
+T {rppd, about 70 ohm each: the edge follows R C of the pumping capacitors, 2.3 to 3.5 ns (10-90%) over the corners} 1460 260 0 0 0.2 0.2 {}
+T {40 um wide for the 14 mA peak, and split so that the crowbar current of the last stage passes both} 1460 290 0 0 0.2 0.2 {}

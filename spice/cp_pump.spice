@@ -1,5 +1,5 @@
 .subckt cp_pump CLK EN DIS FIRE NBIAS PBIAS VDD VREF VOUT STROBE IDLE DISCHG VSS
-xphasegen CLK EN DIS FIRE NBIAS PBIAS VDD PA PB PC PD STROBE IDLE DISCHG VSS cp_phasegen
+xphasegen CLK EN DIS FIRE NBIAS PBIAS VREF DELAYSET DELAYSET VRAIL VDD PA PB PC PD STROBE IDLE DISCHG VSS cp_phasegen
 xrail VDD VREF NBIAS IDLE VRAIL VRAIL VSS cp_rail
 
 * main drivers
