@@ -1,30 +1,88 @@
 # Phase generator: turn-off interval across corners
 
-The current-starved delays followed the bias current, and the constant-gm reference with its rhigh resistor moves that current from 1.02 uA at slow to 4.35 uA at fast, against 1.99 uA at tt (startup bench, ibias_ua). The rhigh sheet resistance spans 1020 to 1700 ohm/sq between bcs and wcs, its temperature coefficient adds to this, and the reference runs near weak inversion, where its current rises with absolute temperature. The delays also scale with the supply, so the delay chain spanned almost a factor of six from fast to slow.
+## Design
 
-With the turn-off interval set to 3.23 ns at tt, the timing bench gave 10.19 ns at slow and 0.31 ns at fast, against the window of 1.5 to 6 ns. The overlap of the auxiliary fall went from 1.68 ns at tt to 0.33 ns at fast and 5.92 ns at slow. At slow the whole chain (auxiliary return, turn-off and overlap) took most of the 50 ns slot, and the auxiliary driver output did not reach 10% before the next slot started.
+Each delay of cp_phasegen is a pair of current-starved halves on VRAIL. In a half, a PMOS and an NMOS source drive a MIM cap through switches placed at the ramp node. A 0.5u long detector and an inverter square the ramp. Each half inverts, so on every CLK edge one half ramps down and the other ramps up, and the detector's trip point cancels from the sum. The delay of a pair is then close to C VRAIL / I.
 
-Every delay half is now an RC ramp. A kit inverter drives an rppd resistor into a MIM cap, and a detector inverter with 0.5 um long devices (which keeps the crossing current small on the slow ramp) and a kit inverter square the edge. The delay follows R C and the detector's trip ratio, not the bias current. rppd is used rather than rhigh because its sheet resistance spans only 234 to 286 ohm/sq and its temperature coefficient is 170 ppm/K, against -2300 ppm/K for rhigh, so the R C product moves about 1.5 times from fast to slow. The driver edges take part of the delay at the 10% crossings, and they are slower at slow, which narrows the spread of the turn-off interval further.
+The cell current comes from VREF. An NMOS-input amplifier (M401 to M405) drives the pass device M406, which forces VREF on BIASSET across R401, an rppd of about 370 kOhm. The set current (2.7 uA at tt) is copied by M407 into the NMOS reference NCELL, and by M409 into the PMOS reference PCELL, whose diode M410 sits on VRAIL. Every cell source carries twice the reference. With VRAIL regulated to VREF, the delay follows the rppd and MIM values only, each of which moves by about 10% at the corners, and not the supply or the constant-gm bias.
+
+| delay | pair cap, per half | sets |
+|---|---|---|
+| C0 to C1 | 5 um square | auxiliary return to main fall, strobe width |
+| C1 to C2 | 4 um square | turn-off interval |
+| C2 to C3 | 2 um square | start of the auxiliary fall after the main mid-point |
+
+A level shifter takes each pair's output to the VDD logic and gives C1, C2 and C3 with their complements (C1B, C2B, C3B), which replace the drive inverters and the C3N inverter of the RC sheet. The windows, slot flip-flops, toggle, idle and settling logic are unchanged, as are the branch select from TOG and TOGB and the clearing of TOG in IDLE. EN and DIS still act only at slot boundaries, IDLE still rises only after the closing main phase has fallen, and IDLE then removes NBIAS, which turns the amplifier and every cell off. GA and GB are held low by READYN in idle, so PA and PB stay low and PC and PD high whatever the delay nodes do.
+
+The amplifier loop has a Miller cap C401 (14 um square) with the rppd R402 in series to cancel its right-half-plane zero. Its feedback input is the port BIASSENSE, which cp_pump joins to BIASSET (net DELAYSET), so a bench can open the loop there as the rail bench does at SENSE. The amplifier's tail comes from NBIAS, so the loop has no zero-current state of its own, and the timing bench starts it from 0 V on every node.
+
+cp_phasegen now holds 285 MOS with its kit cells expanded, against 249 with the RC halves.
+
+| port | direction | description |
+|---|---|---|
+| VREF | input | 1.0 V reference, amplifier gate only |
+| BIASSET | inout | set resistor and pass device drain |
+| BIASSENSE | input | amplifier feedback input, joined to BIASSET outside the cell |
+| VRAIL | inout | supply of the delay cells and their PMOS reference |
+
+The port order is CLK EN DIS FIRE NBIAS PBIAS VREF BIASSET BIASSENSE VRAIL VDD PA PB PC PD STROBE IDLE DISCHG VSS.
+
+## Results
+
+The timing bench now feeds the drivers from cp_rail, itself fed from VREF through 10 kOhm. The figures in the first table are from that bench. The second table is a hand-run copy of the same deck with VRAIL from an ideal 1.0 V source through 1 Ohm, which shows the generator and drivers on their own. The crossings were run by hand from the signoff decks of slow and fast with the supply and temperature changed. The supply current of the generator is idd_ua (VDD) plus gen_rail_ua (VRAIL).
+
+With cp_rail, every-slot firing pulls VRAIL down (rail_v), and the timing then follows the rail (design note: Phase generator timing depends on the driver rail).
+
+| figure | tt | slow | fast | slow process, 1.32 V, 85 C | fast process, 1.08 V, -20 C |
+|---|---|---|---|---|---|
+| rail_v (V) | 0.810 | 0.632 | 0.948 | 0.826 | 0.819 |
+| turnoff_min_ns / turnoff_max_ns | 2.78 / 3.14 | 3.14 / 4.07 | 1.83 / 2.02 | 3.89 / 4.25 | 1.73 / 1.97 |
+| overlap_ns | 1.67 | -14.6 | 0.85 | 2.33 | 1.00 |
+| edge_min_ns / edge_max_ns | 2.47 / 4.44 | 6.19 / 209.7 | 2.15 / 2.77 | 3.31 / 5.44 | 1.92 / 3.19 |
+| strobe_to_sample_ns | 8.31 | -49.5 | 6.12 | 10.77 | 6.03 |
+| sequence_ns | 23.9 | 161.4 | 16.3 | 30.4 | 17.3 |
+| alternation_errors / skip_errors / aux_unfinished_slots | 0 / 0 / 0 | 13 / 4 / 9 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| idle_aux_min_v (V) | 0.562 | 0.433 | 0.562 | 0.606 | 0.544 |
+| idle_main_max_v (V) | -1.2e-5 | -2.3e-5 | 1.6e-5 | -1.3e-5 | -1.1e-5 |
+| idd_ua + gen_rail_ua | 16.4 + 4.8 | 13.2 + 3.2 | 27.2 + 6.3 | 17.3 + 4.7 | 16.7 + 5.4 |
+| bias_pm_deg | 76.2 | 84.1 | 61.2 | 73.4 | 77.0 |
+| bias_loop_db / bias_unity_mhz | 44.6 / 9.4 | 39.6 / 5.2 | 44.3 / 16.5 | 46.0 / 8.9 | 37.1 / 10.0 |
+| bias_set_v (V) | 0.995 | 0.994 | 0.998 | 0.996 | 0.995 |
+| bias_start_ns | 46.5 | 130.7 | 17.5 | 38.8 | 47.5 |
+
+With VRAIL from an ideal 1.0 V source:
+
+| figure | tt | slow | fast | slow process, 1.32 V, 85 C | fast process, 1.08 V, -20 C |
+|---|---|---|---|---|---|
+| turnoff_min_ns / turnoff_max_ns | 2.95 / 3.11 | 4.34 / 4.55 | 1.89 / 2.09 | 4.02 / 4.19 | 1.87 / 2.02 |
+| overlap_ns | 1.04 | 1.43 | 0.74 | 1.47 | 0.65 |
+| main_rise_ns / main_fall_ns | 2.86 / 2.64 | 3.50 / 3.17 | 2.28 / 2.21 | 3.60 / 3.28 | 2.23 / 2.12 |
+| aux_fall_ns / aux_rise_ns | 3.12 / 2.93 | 3.73 / 3.54 | 2.58 / 2.37 | 3.82 / 3.63 | 2.52 / 2.32 |
+| edge_min_ns / edge_max_ns | 2.64 / 3.12 | 3.17 / 3.73 | 2.21 / 2.58 | 3.28 / 3.82 | 2.12 / 2.52 |
+| strobe_to_sample_ns | 8.33 | 11.08 | 6.18 | 10.66 | 6.13 |
+| sequence_ns | 21.4 | 27.7 | 16.2 | 27.1 | 16.0 |
+| alternation_errors / skip_errors / aux_unfinished_slots | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| idle_aux_min_v (V) | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| idd_ua + gen_rail_ua | 16.3 + 5.7 | 12.0 + 5.4 | 27.1 + 6.5 | 17.2 + 5.4 | 16.6 + 6.3 |
+| bias_pm_deg | 76.2 | 84.1 | 61.2 | 73.4 | 77.0 |
+
+The generator with its new bias draws 22.0 uA at tt, against the 35 uA budget. The amplifier keeps BIASSET within 6 mV of VREF, and its phase margin stays at or above 61 deg.
+
+The turn-off interval stays inside 1.5 to 6 ns with the ideal rail, with 0.37 ns of margin at the fast crossing and 1.45 ns at slow. It moves by a factor of about 2.3 from fast to slow, so the aim of 2.5 to 4.5 ns is missed at fast and at the fast crossing (1.87 to 2.09 ns), and just missed at slow (4.55 ns). The R C product moves by only 1.4 (MIM 29.3 to 35.7 fF for a 4.6 um square cap, set current 6.0 to 5.3 uA in a hand-run deck of the bias at fast and slow). The rest comes from the parts of the pair delay that do not scale with R C: the start of each ramp, where the switch's source node shares its charge with the ramp node, the detectors, which run near their threshold on a 1.0 V rail at ss and -20 C, and the level shifters. The driver's fall to 10%, which is subtracted from the pair delay, moves by only 1.44.
+
+## Attempts
 
 | attempt | change | tt | slow | fast |
 |---|---|---|---|---|
-| 1 | single-half delay cells, 12 fF turn-off cap (hand-run deck with the timing bench's drivers and loads) | 3.54 to 6.17 ns | not run | not run |
+| 1 | single-half delay cells on the constant-gm bias, 12 fF turn-off cap (hand-run deck with the timing bench's drivers and loads) | 3.54 to 6.17 ns | not run | not run |
 | 2 | two-half delay cells, 9 fF per half (same deck) | 3.13 to 3.37 ns | 9.93 ns | 0.30 ns |
 | 3 | two-half delay cells, 8 fF plus 1 fF wire per half, timing bench | 3.23 ns | 10.19 ns | 0.31 ns |
 | 4 | two RC halves, 115 um rppd into 40 fF per half, timing bench | 3.39 ns | 4.11 ns | 2.88 ns |
+| 5 | current-starved pair on VRAIL with sources at twice a VREF/R reference, switches between the rail and the sources (hand-run deck of one pair, ideal 1.0 V rail, pair delay) | 24.9 ns | not run | not run |
+| 6 | switches moved to the ramp node, 30 fF ideal caps (same deck, pair delay, rising / falling CLK edge) | 5.4 / 5.8 ns | 6.6 / 7.0 ns | 4.5 / 4.8 ns |
+| 7 | 4.6 um square MIM per half (same deck, pair delay) | 5.8 / 6.4 ns | 7.8 / 8.3 ns | 4.3 / 4.7 ns |
+| 8 | turn-off pair 4.3 um square, timing bench with cp_rail | 3.51 to 3.86 ns | no valid figure (VRAIL 0.63 V) | 2.39 to 2.60 ns |
+| 9 | the same with an ideal 1.0 V rail (hand-run copy of the timing bench) | 3.71 to 3.89 ns | 5.31 to 5.52 ns | 2.47 to 2.68 ns |
+| 10 | turn-off pair 4 um square, ideal 1.0 V rail (as attempt 9) | 2.95 to 3.11 ns | 4.34 to 4.55 ns | 1.89 / 2.09 |
 
-With attempt 4 the timing bench gives:
-
-| figure | tt | slow | fast |
-|---|---|---|---|
-| turnoff_min_ns | 3.39 | 4.11 | 2.88 |
-| overlap_ns | 0.52 | 0.60 | 0.58 |
-| main_rise_ns / main_fall_ns | 2.84 / 2.53 | 3.94 / 3.47 | 1.97 / 1.97 |
-| aux_fall_ns / aux_rise_ns | 2.86 / 2.90 | 3.99 / 4.04 | 2.18 / 2.01 |
-| strobe_to_sample_ns | 6.51 | 8.30 | 5.36 |
-| sequence_ns | 18.4 | 23.9 | 14.9 |
-| idd_ua | 17.5 | 13.5 | 26.4 |
-
-At the supply crossings the same bench gives a turn-off interval of 3.22 ns and an overlap of 0.24 ns for slow process at 1.32 V, and 3.21 ns and 0.72 ns for fast process at 1.08 V.
-
-The auxiliary rise at slow is 0.04 ns above 4 ns. The pull-up of cp_driver_aux moves by a factor of 2.0 from fast to slow, so a width that keeps the fast rise at 2 ns leaves the slow rise at the upper limit.
+In attempt 5 the cell sources run in weak inversion, and the drop across a switch between the source and the rail cut the source's gate drive enough to divide its current by about four. Attempt 10 is the sheet as it stands.
