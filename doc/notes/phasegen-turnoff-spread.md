@@ -2,15 +2,17 @@
 
 ## Design
 
-Each delay of cp_phasegen is a pair of current-starved halves on VRAIL. In a half, a PMOS and an NMOS source drive a MIM cap through switches placed at the ramp node. A 0.5u long detector and an inverter square the ramp. Each half inverts, so on every CLK edge one half ramps down and the other ramps up, and the detector's trip point cancels from the sum. The delay of a pair is then close to C VRAIL / I.
+Each delay of cp_phasegen is a pair of current-starved halves on VRAIL. In a half, a PMOS and an NMOS source drive a MIM cap through switches placed at the ramp node. A long-channel detector and an inverter square the ramp. Each half inverts, so on every CLK edge one half ramps down and the other ramps up, and the detector's trip point cancels from the sum. The delay of a pair is then close to C VRAIL / I.
 
 The cell current comes from VREF. An NMOS-input amplifier (M401 to M405) drives the pass device M406, which forces VREF on BIASSET across R401, an rppd of about 370 kOhm. The set current (2.7 uA at tt) is copied by M407 into the NMOS reference NCELL, and by M409 into the PMOS reference PCELL, whose diode M410 sits on VRAIL. Every cell source carries twice the reference. With VRAIL regulated to VREF, the delay follows the rppd and MIM values only, each of which moves by about 10% at the corners, and not the supply or the constant-gm bias.
 
-| delay | pair cap, per half | sets |
-|---|---|---|
-| C0 to C1 | 5 um square | auxiliary return to main fall, strobe width |
-| C1 to C2 | 4 um square | turn-off interval |
-| C2 to C3 | 2 um square | start of the auxiliary fall after the main mid-point |
+| delay | cap per half | detector | switches (PMOS / NMOS) | sets |
+|---|---|---|---|---|
+| C0 to C1 | 3.3 um square | 0.6u / 0.3u, 1.5u long | 1.5u / 0.6u | auxiliary return to main fall, strobe width |
+| C1 to C2 | 2.35 um square | 0.6u / 0.3u, 1.5u long | 1.5u / 0.6u | turn-off interval |
+| C2 to C3 | 2 um square | 0.6u / 0.3u, 0.5u long | 0.45u / 0.3u | start of the auxiliary fall after the main mid-point |
+
+The 1.5u detectors of the first two delays add a delay of their own that moves less over the corners than the ramp does, and this narrows the spread of the turn-off interval (attempts 10 and 11 below). The overlap delay keeps a 0.5u detector because it must stay short.
 
 A level shifter takes each pair's output to the VDD logic and gives C1, C2 and C3 with their complements (C1B, C2B, C3B), which replace the drive inverters and the C3N inverter of the RC sheet. The windows, slot flip-flops, toggle, idle and settling logic are unchanged, as are the branch select from TOG and TOGB and the clearing of TOG in IDLE. EN and DIS still act only at slot boundaries, IDLE still rises only after the closing main phase has fallen, and IDLE then removes NBIAS, which turns the amplifier and every cell off. GA and GB are held low by READYN in idle, so PA and PB stay low and PC and PD high whatever the delay nodes do.
 
