@@ -278,7 +278,9 @@ echo "bias_peak_v = $&bias_peak_v"
 echo "bias_start_ns = $&bias_start_ns"
 
 * delay bias loop gain with EN high, opened at BIASSENSE
+* CLK is held high here, because with CLK low the operating point at slow does not converge
 alter ven dc = 0
+alter vclk dc = $&logic
 alter lbreak = 1e9
 alter cbreak = 1
 ac dec 20 1k 1g

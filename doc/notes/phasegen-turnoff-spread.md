@@ -9,10 +9,10 @@ The cell current comes from VREF. An NMOS-input amplifier (M401 to M405) drives 
 | delay | cap per half | detector | switches (PMOS / NMOS) | sets |
 |---|---|---|---|---|
 | C0 to C1 | 3.3 um square | 0.6u / 0.3u, 1.5u long | 1.5u / 0.6u | auxiliary return to main fall, strobe width |
-| C1 to C2 | 2.35 um square | 0.6u / 0.3u, 1.5u long | 1.5u / 0.6u | turn-off interval |
+| C1 to C2 | 2.6 um square | 0.6u / 0.3u, 1.5u long | 1.5u / 0.6u | turn-off interval |
 | C2 to C3 | 2 um square | 0.6u / 0.3u, 0.5u long | 0.45u / 0.3u | start of the auxiliary fall after the main mid-point |
 
-The 1.5u detectors of the first two delays add a delay of their own that moves less over the corners than the ramp does, and this narrows the spread of the turn-off interval (attempts 10 and 11 below). The overlap delay keeps a 0.5u detector because it must stay short.
+The 1.5u detectors of the first two delays add a delay of their own that moves less over the corners than the ramp does, and this narrows the spread of the turn-off interval (attempts 10 to 12 below). The overlap delay keeps a 0.5u detector because it must stay short.
 
 A level shifter takes each pair's output to the VDD logic and gives C1, C2 and C3 with their complements (C1B, C2B, C3B), which replace the drive inverters and the C3N inverter of the RC sheet. The windows, slot flip-flops, toggle, idle and settling logic are unchanged, as are the branch select from TOG and TOGB and the clearing of TOG in IDLE. EN and DIS still act only at slot boundaries, IDLE still rises only after the closing main phase has fallen, and IDLE then removes NBIAS, which turns the amplifier and every cell off. GA and GB are held low by READYN in idle, so PA and PB stay low and PC and PD high whatever the delay nodes do.
 
@@ -85,6 +85,10 @@ The turn-off interval stays inside 1.5 to 6 ns with the ideal rail, with 0.37 ns
 | 7 | 4.6 um square MIM per half (same deck, pair delay) | 5.8 / 6.4 ns | 7.8 / 8.3 ns | 4.3 / 4.7 ns |
 | 8 | turn-off pair 4.3 um square, timing bench with cp_rail | 3.51 to 3.86 ns | no valid figure (VRAIL 0.63 V) | 2.39 to 2.60 ns |
 | 9 | the same with an ideal 1.0 V rail (hand-run copy of the timing bench) | 3.71 to 3.89 ns | 5.31 to 5.52 ns | 2.47 to 2.68 ns |
-| 10 | turn-off pair 4 um square, ideal 1.0 V rail (as attempt 9) | 2.95 to 3.11 ns | 4.34 to 4.55 ns | 1.89 / 2.09 |
+| 10 | turn-off pair 4 um square (hand-run copy of the timing bench, ideal 1.0 V rail) | 2.95 to 3.11 ns | 4.34 to 4.55 ns | 1.89 to 2.09 ns |
+| 11 | 1.5u detectors and 1.5u / 0.6u switches in the first two pairs, caps 3.3 and 2.35 um square (as attempt 10) | 2.75 to 2.99 ns | 3.29 to 3.55 ns | 2.44 to 2.71 ns |
+| 12 | turn-off pair 2.6 um square (as attempt 10) | 3.16 to 3.40 ns | 3.80 to 4.07 ns | 2.74 to 3.02 ns |
 
-In attempt 5 the cell sources run in weak inversion, and the drop across a switch between the source and the rail cut the source's gate drive enough to divide its current by about four. Attempt 10 is the sheet as it stands.
+At the fast crossing (fast process, 1.08 V, -20 C) attempts 10, 11 and 12 gave 1.87 to 2.02, 2.06 to 2.29 and 2.36 to 2.58 ns, and at the slow crossing 4.02 to 4.19, 3.39 to 3.63 and 3.92 to 4.16 ns.
+
+In attempt 5 the cell sources run in weak inversion, and the drop across a switch between the source and the rail cut the source's gate drive enough to divide its current by about four. Attempt 12 is the sheet as it stands.
