@@ -31,22 +31,25 @@ The port order is CLK EN DIS FIRE NBIAS PBIAS VREF BIASSET BIASSENSE VRAIL VDD P
 
 ## Results
 
-The timing bench now feeds the drivers from cp_rail, itself fed from VREF through 10 kOhm. The figures in the first table are from that bench. The second table is a hand-run copy of the same deck with VRAIL from an ideal 1.0 V source through 1 Ohm, which shows the generator and drivers on their own. The crossings were run by hand from the signoff decks of slow and fast with the supply and temperature changed. The supply current of the generator is idd_ua (VDD) plus gen_rail_ua (VRAIL).
+The timing bench now feeds the drivers from cp_rail, itself fed from VREF through 10 kOhm. The figures in the first table are from that bench. The second table is a hand-run copy of the same deck with VRAIL from an ideal 1.0 V source through 1 Ohm, which shows the generator and drivers on their own. The corners are `signoff sim` runs of the timing bench. The crossings were run by hand from the signoff decks of slow and fast with the supply and temperature changed, and so were the ideal-rail runs. Those hand runs, except the ideal-rail run at slow, used the bench before CLK was held high for the loop's operating point, which leaves the transient unchanged. The supply current of the generator is idd_ua (VDD) plus gen_rail_ua (VRAIL).
 
 With cp_rail, every-slot firing pulls VRAIL down (rail_v), and the timing then follows the rail (design note: Phase generator timing depends on the driver rail).
 
 | figure | tt | slow | fast | slow process, 1.32 V, 85 C | fast process, 1.08 V, -20 C |
 |---|---|---|---|---|---|
-| rail_v (V) | 0.810 | 0.632 | 0.948 | 0.826 | 0.819 |
-| turnoff_min_ns / turnoff_max_ns | 2.78 / 3.14 | 3.14 / 4.07 | 1.83 / 2.02 | 3.89 / 4.25 | 1.73 / 1.97 |
-| overlap_ns | 1.67 | -14.6 | 0.85 | 2.33 | 1.00 |
-| edge_min_ns / edge_max_ns | 2.47 / 4.44 | 6.19 / 209.7 | 2.15 / 2.77 | 3.31 / 5.44 | 1.92 / 3.19 |
-| strobe_to_sample_ns | 8.31 | -49.5 | 6.12 | 10.77 | 6.03 |
-| sequence_ns | 23.9 | 161.4 | 16.3 | 30.4 | 17.3 |
-| alternation_errors / skip_errors / aux_unfinished_slots | 0 / 0 / 0 | 13 / 4 / 9 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
-| idle_aux_min_v (V) | 0.562 | 0.433 | 0.562 | 0.606 | 0.544 |
-| idle_main_max_v (V) | -1.2e-5 | -2.3e-5 | 1.6e-5 | -1.3e-5 | -1.1e-5 |
-| idd_ua + gen_rail_ua | 16.4 + 4.8 | 13.2 + 3.2 | 27.2 + 6.3 | 17.3 + 4.7 | 16.7 + 5.4 |
+| rail_v (V) | 0.810 | 0.640 | 0.948 | 0.826 | 0.805 |
+| turnoff_min_ns / turnoff_max_ns | 2.96 / 3.37 | -0.48 / 97.72 | 2.68 / 2.94 | 3.72 / 4.12 | 2.20 / 2.50 |
+| overlap_ns | 1.69 | -20.60 | 0.89 | 2.35 | 1.06 |
+| main_rise_ns / main_fall_ns | 4.45 / 3.00 | 23.29 / 11.89 | 2.77 / 2.22 | 5.43 / 3.69 | 2.96 / 2.34 |
+| aux_fall_ns / aux_rise_ns | 3.48 / 3.14 | 9.31 / 18.32 | 2.63 / 2.17 | 4.27 / 3.84 | 2.72 / 2.29 |
+| edge_min_ns / edge_max_ns | 2.46 / 4.45 | 4.65 / 23.29 | 2.16 / 2.77 | 3.27 / 5.43 | 2.12 / 2.96 |
+| strobe_to_sample_ns | 7.50 | 16.00 | 6.01 | 9.42 | 5.77 |
+| sequence_ns | 23.3 | 285.0 | 17.2 | 28.7 | 17.7 |
+| alternation_errors / skip_errors / aux_unfinished_slots | 0 / 0 / 0 | 6 / 1 / 9 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| idle_delay_ns | 54.6 | 64.6 | 52.7 | 56.6 | 52.7 |
+| idle_main_max_v (V) | -1.3e-05 | -2.5e-05 | 1.6e-05 | -1.3e-05 | -1.1e-05 |
+| idle_aux_min_v (V) | 0.561 | 0.418 | 0.562 | 0.604 | 0.544 |
+| idd_ua + gen_rail_ua | 16.5 + 4.6 | 16.6 + 3.3 | 27.2 + 6.1 | 17.4 + 4.4 | 16.8 + 5.2 |
 | bias_pm_deg | 76.2 | 84.1 | 61.2 | 73.4 | 77.0 |
 | bias_loop_db / bias_unity_mhz | 44.6 / 9.4 | 39.6 / 5.2 | 44.3 / 16.5 | 46.0 / 8.9 | 37.1 / 10.0 |
 | bias_set_v (V) | 0.995 | 0.994 | 0.998 | 0.996 | 0.995 |
@@ -56,21 +59,30 @@ With VRAIL from an ideal 1.0 V source:
 
 | figure | tt | slow | fast | slow process, 1.32 V, 85 C | fast process, 1.08 V, -20 C |
 |---|---|---|---|---|---|
-| turnoff_min_ns / turnoff_max_ns | 2.95 / 3.11 | 4.34 / 4.55 | 1.89 / 2.09 | 4.02 / 4.19 | 1.87 / 2.02 |
-| overlap_ns | 1.04 | 1.43 | 0.74 | 1.47 | 0.65 |
-| main_rise_ns / main_fall_ns | 2.86 / 2.64 | 3.50 / 3.17 | 2.28 / 2.21 | 3.60 / 3.28 | 2.23 / 2.12 |
-| aux_fall_ns / aux_rise_ns | 3.12 / 2.93 | 3.73 / 3.54 | 2.58 / 2.37 | 3.82 / 3.63 | 2.52 / 2.32 |
-| edge_min_ns / edge_max_ns | 2.64 / 3.12 | 3.17 / 3.73 | 2.21 / 2.58 | 3.28 / 3.82 | 2.12 / 2.52 |
-| strobe_to_sample_ns | 8.33 | 11.08 | 6.18 | 10.66 | 6.13 |
-| sequence_ns | 21.4 | 27.7 | 16.2 | 27.1 | 16.0 |
+| turnoff_min_ns / turnoff_max_ns | 3.16 / 3.40 | 3.80 / 4.07 | 2.74 / 3.02 | 3.92 / 4.16 | 2.36 / 2.58 |
+| overlap_ns | 1.07 | 1.45 | 0.78 | 1.49 | 0.69 |
+| main_rise_ns / main_fall_ns | 2.86 / 2.64 | 3.50 / 3.17 | 2.28 / 2.21 | 3.60 / 3.28 | 2.22 / 2.12 |
+| aux_fall_ns / aux_rise_ns | 3.12 / 2.93 | 3.73 / 3.54 | 2.58 / 2.37 | 3.82 / 3.63 | 2.51 / 2.32 |
+| edge_min_ns / edge_max_ns | 2.64 / 3.12 | 3.17 / 3.73 | 2.20 / 2.58 | 3.27 / 3.82 | 2.12 / 2.51 |
+| strobe_to_sample_ns | 7.32 | 8.98 | 6.03 | 9.11 | 5.63 |
+| sequence_ns | 20.7 | 25.2 | 17.1 | 25.5 | 16.2 |
 | alternation_errors / skip_errors / aux_unfinished_slots | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| idle_delay_ns | 54.6 | 56.9 | 52.7 | 56.5 | 52.7 |
+| idle_main_max_v (V) | 4.7e-07 | 6.4e-08 | 3.1e-05 | 7.3e-07 | 4.8e-07 |
 | idle_aux_min_v (V) | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
-| idd_ua + gen_rail_ua | 16.3 + 5.7 | 12.0 + 5.4 | 27.1 + 6.5 | 17.2 + 5.4 | 16.6 + 6.3 |
+| idd_ua + gen_rail_ua | 16.3 + 5.4 | 12.0 + 5.0 | 27.2 + 6.3 | 17.2 + 5.0 | 16.6 + 6.1 |
 | bias_pm_deg | 76.2 | 84.1 | 61.2 | 73.4 | 77.0 |
+| bias_loop_db / bias_unity_mhz | 44.6 / 9.4 | 39.6 / 5.2 | 44.3 / 16.5 | 46.0 / 8.9 | 37.1 / 10.0 |
+| bias_set_v (V) | 0.995 | 0.994 | 0.998 | 0.996 | 0.995 |
+| bias_start_ns | 46.1 | 162.9 | 14.9 | 37.8 | 47.5 |
 
-The generator with its new bias draws 22.0 uA at tt, against the 35 uA budget. The amplifier keeps BIASSET within 6 mV of VREF, and its phase margin stays at or above 61 deg.
+The generator with its new bias draws 21.7 uA at tt (idd_ua plus gen_rail_ua, ideal rail), against the 35 uA budget, and 33.5 uA at fast. The amplifier keeps BIASSET within 6 mV of VREF, and its phase margin is 61 to 84 deg over the corners and crossings. BIASSET settles within 1% between 15 and 163 ns after NBIAS rises, well inside the settling count of three to four CLK periods.
 
-The turn-off interval stays inside 1.5 to 6 ns with the ideal rail, with 0.37 ns of margin at the fast crossing and 1.45 ns at slow. It moves by a factor of about 2.3 from fast to slow, so the aim of 2.5 to 4.5 ns is missed at fast and at the fast crossing (1.87 to 2.09 ns), and just missed at slow (4.55 ns). The R C product moves by only 1.4 (MIM 29.3 to 35.7 fF for a 4.6 um square cap, set current 6.0 to 5.3 uA in a hand-run deck of the bias at fast and slow). The rest comes from the parts of the pair delay that do not scale with R C: the start of each ramp, where the switch's source node shares its charge with the ramp node, the detectors, which run near their threshold on a 1.0 V rail at ss and -20 C, and the level shifters. The driver's fall to 10%, which is subtracted from the pair delay, moves by only 1.44.
+With the ideal rail every target is met at every corner and crossing. The turn-off interval is 2.36 to 4.16 ns, inside the aim of 2.5 to 4.5 ns except at the fast crossing (2.36 ns). The overlap is 0.69 to 1.49 ns, and every auxiliary fall is slower than the main rise of the same corner. The edges are 2.12 to 3.82 ns.
+
+The R C product moves by only 1.4 from fast to slow (MIM 29.3 to 35.7 fF for a 4.6 um square cap, set current 6.0 to 5.3 uA in a hand-run deck of the bias at fast and slow). With 0.5u detectors (attempt 10) the pair delay moved by 1.8 and the turn-off interval by 2.3, because the start of each ramp, the detectors and the level shifters all slow down at ss and -20 C on a 1.0 V rail, while the driver's fall to 10%, which is subtracted from the pair delay, moves by only 1.44. The 1.5u detectors bring the spread of the turn-off interval down to 1.5 between fast and slow.
+
+The timing bench takes 162 s of CPU at tt (ngspice total analysis time), against 126 s with the RC halves and the ideal rail. The regulation bench at tt, run with the sheet of attempt 10, gave vout_avg_v 4.013 V, ripple_mv 57.7 and idd_ua 78.0 in 453 s of CPU (67.4 uA and 352 s with the RC halves).
 
 ## Attempts
 
