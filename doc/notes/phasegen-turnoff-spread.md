@@ -86,6 +86,8 @@ The timing bench takes 162 s of CPU at tt (ngspice total analysis time), against
 
 ## Attempts
 
+Attempts 1 to 3 biased current-starved cells on VDD from the constant-gm reference, whose current moves from 1.02 uA at slow to 4.35 uA at fast (startup bench, ibias_ua), so the turn-off interval spanned almost a factor of 30. Attempt 4 replaced each half by a kit inverter driving rppd into a MIM cap, which tracked R C but was not the current-starved line of the specification. Attempts 5 to 12 are the present cells. The figures are the turn-off interval unless the row names the pair delay.
+
 | attempt | change | tt | slow | fast |
 |---|---|---|---|---|
 | 1 | single-half delay cells on the constant-gm bias, 12 fF turn-off cap (hand-run deck with the timing bench's drivers and loads) | 3.54 to 6.17 ns | not run | not run |
