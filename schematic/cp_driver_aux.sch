@@ -14,7 +14,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 lab=n1}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=VRAIL}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IN}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VRAIL}
-T {minimum stages: the delay stays within 0.35 ns of the main driver} 60 -20 0 0 0.2 0.2 {}
+T {small stages ahead of the last one: the overlap delay of the phase generator absorbs their delay} 60 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=n1}
 C {lab_pin.sym} 20 230 0 1 {name=l6 lab=VSS}
