@@ -22,3 +22,5 @@ A hand-run deck of the drivers alone into the timing bench's loads, fed from an 
 | fast process, 1.08 V, -20 C | 2.21 | 2.13 | 2.10 | 2.51 |
 
 The timing bench at fast with cp_rail gave an auxiliary rise of 1.95 ns (VRAIL at 0.95 V while firing), so the auxiliary pull-up is now 8.5u long. The figures of the timing bench are in the design note on the turn-off interval across corners.
+
+The wider last stages leak more from VRAIL at rest. The rail bench gives a quiescent current (iq_ua) of 7.46 uA at tt, 6.94 uA at slow and 9.65 uA at fast, against 7.4 and 8.8 uA at tt and fast before, and a phase margin of 65.4, 75.8 and 74.5 deg.

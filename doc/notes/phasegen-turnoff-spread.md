@@ -82,7 +82,7 @@ With the ideal rail every target is met at every corner and crossing. The turn-o
 
 The R C product moves by only 1.4 from fast to slow (MIM 29.3 to 35.7 fF for a 4.6 um square cap, set current 6.0 to 5.3 uA in a hand-run deck of the bias at fast and slow). With 0.5u detectors (attempt 10) the pair delay moved by 1.8 and the turn-off interval by 2.3, because the start of each ramp, the detectors and the level shifters all slow down at ss and -20 C on a 1.0 V rail, while the driver's fall to 10%, which is subtracted from the pair delay, moves by only 1.44. The 1.5u detectors bring the spread of the turn-off interval down to 1.5 between fast and slow.
 
-The timing bench takes 162 s of CPU at tt (ngspice total analysis time), against 126 s with the RC halves and the ideal rail. The regulation bench at tt, run with the sheet of attempt 10, gave vout_avg_v 4.013 V, ripple_mv 57.7 and idd_ua 78.0 in 453 s of CPU (67.4 uA and 352 s with the RC halves).
+The timing bench takes 162 s of CPU at tt (ngspice total analysis time), against 126 s with the RC halves and the ideal rail. The regulation bench at tt gives vout_avg_v 4.013 V, ripple_mv 56.9 and idd_ua 77.7 in 508 s of CPU, against 67.4 uA and 352 s with the RC halves, and 4.013 V at 1.0 V supply.
 
 ## Attempts
 
