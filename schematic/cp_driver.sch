@@ -62,11 +62,11 @@ C {lab_pin.sym} 400 470 0 0 {name=l35 lab=OUT}
 C {lab_pin.sym} 400 530 0 0 {name=l36 lab=VSS}
 T {output wire inside the cell} 440 480 0 0 0.2 0.2 {}
 T {load: five pumping capacitors, about 12.8 pF with plate and wire parasitics} -220 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 100 0 0 {name=RU w=40e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 100 0 0 {name=RU w=40e-6 l=9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 70 0 1 {name=r1 lab=UP}
 C {lab_pin.sym} 1500 130 0 1 {name=r2 lab=OUT}
 C {sg13g2_pr/rppd.sym} 1700 100 0 0 {name=RD w=40e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 70 0 1 {name=r3 lab=DN}
 C {lab_pin.sym} 1700 130 0 1 {name=r4 lab=OUT}
-T {rppd, about 70 ohm each: the edge follows R C of the pumping capacitors, 2.2 to 3.6 ns (10-90%) over the corners and crossings} 1460 260 0 0 0.2 0.2 {}
+T {rppd of about 70 ohm down and 55 ohm up, which makes up for the weaker PMOS, so the edge follows R C of the pumping capacitors} 1460 260 0 0 0.2 0.2 {}
 T {40 um wide for the 14 mA peak, and split so that the crowbar current of the last stage passes both} 1460 290 0 0 0.2 0.2 {}
