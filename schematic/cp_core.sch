@@ -12,8 +12,8 @@ C {iopin.sym} -400 -240 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=VOUT}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=VSS}
 T {sg13_lv devices take their junction areas from w and ng (as=0, pre-layout)} -420 -700 0 0 0.2 0.2 {}
-T {each stage NMOS pair sits in an isolated PWell (bulk on the stage input) inside an NWell ring on the stage output} -420 -670 0 0 0.2 0.2 {}
-T {CJ stands in for the PWell-to-ring junction, because the kit isolbox element stops whole-circuit transients} -420 -640 0 0 0.2 0.2 {}
+T {each stage nmos pair sits in an isolated pwell inside its own nwell ring, both tied to the stage input; the pmos sit in a separate nwell on the stage output} -420 -670 0 0 0.2 0.2 {}
+T {CR stands in for the ring-to-substrate junction, because the junction capacitance of the kit isolbox stops whole-circuit transients} -420 -640 0 0 0.2 0.2 {}
 T {cap_cmim top plate (c0) on the pumped node and Metal5 bottom plate (c1) on the phase net} -420 -610 0 0 0.2 0.2 {}
 T {plate parasitics are added as cparasitic because the kit model has none} -420 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNA1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -56,17 +56,17 @@ T {41.2u x 41.2u, 2.55 pF: the rise at slow is current-limited and needs about 2
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CB1 model=cap_cmim w=41.2e-6 l=41.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l27 lab=B1}
 C {lab_pin.sym} 1200 30 0 0 {name=l28 lab=DB}
-C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=CSA1 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=CSA1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 270 0 0 {name=l29 lab=CA1}
 C {lab_pin.sym} 900 330 0 0 {name=l30 lab=DC}
-T {6u x 6u, 54 fF: kicks cA by about 0.76 V from the 1.0 V rail against about 18 fF of gate, junction and wire load} 940 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=CSB1 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+T {7u x 7u, 73.5 fF: kicks cA by 0.77 to 0.82 of the rail swing at every corner (stage bench), against the main pmos gate in inversion, the mc junction and the wire} 940 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=CSB1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 270 0 0 {name=l31 lab=CB1}
 C {lab_pin.sym} 1200 330 0 0 {name=l32 lab=DD}
-C {sg13g2_pr/cap_cpara.sym} 1500 100 0 0 {name=CJ1 model=cparasitic C=100f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1500 100 0 0 {name=CR1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1500 70 0 0 {name=l33 lab=VDD}
-C {lab_pin.sym} 1500 130 0 0 {name=l34 lab=S1}
-T {16u x 10u isolated PWell: 106 fF of area and 18 fF of edge at 0 V, 100 fF at the stage step} 1560 80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 130 0 0 {name=l34 lab=VSS}
+T {16u x 10u isolated pwell, about 20 fF of ring-to-substrate junction; ring on the stage input, not the output: a receiving node dips below the pwell after each main fall, and a ring on the output would collect that vertical npn current from the stage output} 1560 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1800 -30 0 0 {name=l36 lab=DA}
 C {lab_pin.sym} 1800 30 0 0 {name=l37 lab=VSS}
@@ -95,10 +95,10 @@ T {auxiliary node wiring and Cs top plate} 2340 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2500 300 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2500 270 0 0 {name=l50 lab=CB1}
 C {lab_pin.sym} 2500 330 0 0 {name=l51 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 600 0 0 {name=CW9 model=cparasitic C=60f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2300 600 0 0 {name=CW9 model=cparasitic C=40f spiceprefix=X}
 C {lab_pin.sym} 2300 570 0 0 {name=l52 lab=S1}
 C {lab_pin.sym} 2300 630 0 0 {name=l53 lab=VSS}
-T {PMOS NWell and isolation ring to substrate, and the run to the next stage} 2340 580 0 0 0.2 0.2 {}
+T {pmos nwell to substrate and the run to the next stage} 2340 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MNA2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l54 lab=A2}
 C {lab_pin.sym} 20 1430 0 1 {name=l55 lab=S1}
@@ -135,15 +135,15 @@ C {lab_pin.sym} 900 1430 0 0 {name=l79 lab=DB}
 C {sg13g2_pr/cap_cmim.sym} 1200 1400 0 0 {name=CB2 model=cap_cmim w=41.2e-6 l=41.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1370 0 0 {name=l80 lab=B2}
 C {lab_pin.sym} 1200 1430 0 0 {name=l81 lab=DA}
-C {sg13g2_pr/cap_cmim.sym} 900 1700 0 0 {name=CSA2 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 1700 0 0 {name=CSA2 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 1670 0 0 {name=l82 lab=CA2}
 C {lab_pin.sym} 900 1730 0 0 {name=l83 lab=DD}
-C {sg13g2_pr/cap_cmim.sym} 1200 1700 0 0 {name=CSB2 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1700 0 0 {name=CSB2 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1670 0 0 {name=l84 lab=CB2}
 C {lab_pin.sym} 1200 1730 0 0 {name=l85 lab=DC}
-C {sg13g2_pr/cap_cpara.sym} 1500 1500 0 0 {name=CJ2 model=cparasitic C=100f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1500 1500 0 0 {name=CR2 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1500 1470 0 0 {name=l86 lab=S1}
-C {lab_pin.sym} 1500 1530 0 0 {name=l87 lab=S2}
+C {lab_pin.sym} 1500 1530 0 0 {name=l87 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1800 1400 0 0 {name=CW10 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1800 1370 0 0 {name=l89 lab=DB}
 C {lab_pin.sym} 1800 1430 0 0 {name=l90 lab=VSS}
@@ -168,7 +168,7 @@ C {lab_pin.sym} 2300 1730 0 0 {name=l102 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2500 1700 0 0 {name=CW17 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2500 1670 0 0 {name=l103 lab=CB2}
 C {lab_pin.sym} 2500 1730 0 0 {name=l104 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 2000 0 0 {name=CW18 model=cparasitic C=60f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2300 2000 0 0 {name=CW18 model=cparasitic C=40f spiceprefix=X}
 C {lab_pin.sym} 2300 1970 0 0 {name=l105 lab=S2}
 C {lab_pin.sym} 2300 2030 0 0 {name=l106 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=MNA3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -207,15 +207,15 @@ C {lab_pin.sym} 900 2830 0 0 {name=l132 lab=DA}
 C {sg13g2_pr/cap_cmim.sym} 1200 2800 0 0 {name=CB3 model=cap_cmim w=41.2e-6 l=41.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 2770 0 0 {name=l133 lab=B3}
 C {lab_pin.sym} 1200 2830 0 0 {name=l134 lab=DB}
-C {sg13g2_pr/cap_cmim.sym} 900 3100 0 0 {name=CSA3 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 3100 0 0 {name=CSA3 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 3070 0 0 {name=l135 lab=CA3}
 C {lab_pin.sym} 900 3130 0 0 {name=l136 lab=DC}
-C {sg13g2_pr/cap_cmim.sym} 1200 3100 0 0 {name=CSB3 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 3100 0 0 {name=CSB3 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 3070 0 0 {name=l137 lab=CB3}
 C {lab_pin.sym} 1200 3130 0 0 {name=l138 lab=DD}
-C {sg13g2_pr/cap_cpara.sym} 1500 2900 0 0 {name=CJ3 model=cparasitic C=100f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1500 2900 0 0 {name=CR3 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1500 2870 0 0 {name=l139 lab=S2}
-C {lab_pin.sym} 1500 2930 0 0 {name=l140 lab=S3}
+C {lab_pin.sym} 1500 2930 0 0 {name=l140 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1800 2800 0 0 {name=CW19 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1800 2770 0 0 {name=l142 lab=DA}
 C {lab_pin.sym} 1800 2830 0 0 {name=l143 lab=VSS}
@@ -240,7 +240,7 @@ C {lab_pin.sym} 2300 3130 0 0 {name=l155 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2500 3100 0 0 {name=CW26 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2500 3070 0 0 {name=l156 lab=CB3}
 C {lab_pin.sym} 2500 3130 0 0 {name=l157 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 3400 0 0 {name=CW27 model=cparasitic C=60f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2300 3400 0 0 {name=CW27 model=cparasitic C=40f spiceprefix=X}
 C {lab_pin.sym} 2300 3370 0 0 {name=l158 lab=S3}
 C {lab_pin.sym} 2300 3430 0 0 {name=l159 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4200 0 0 {name=MNA4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -279,15 +279,15 @@ C {lab_pin.sym} 900 4230 0 0 {name=l185 lab=DB}
 C {sg13g2_pr/cap_cmim.sym} 1200 4200 0 0 {name=CB4 model=cap_cmim w=41.2e-6 l=41.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 4170 0 0 {name=l186 lab=B4}
 C {lab_pin.sym} 1200 4230 0 0 {name=l187 lab=DA}
-C {sg13g2_pr/cap_cmim.sym} 900 4500 0 0 {name=CSA4 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 4500 0 0 {name=CSA4 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 4470 0 0 {name=l188 lab=CA4}
 C {lab_pin.sym} 900 4530 0 0 {name=l189 lab=DD}
-C {sg13g2_pr/cap_cmim.sym} 1200 4500 0 0 {name=CSB4 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 4500 0 0 {name=CSB4 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 4470 0 0 {name=l190 lab=CB4}
 C {lab_pin.sym} 1200 4530 0 0 {name=l191 lab=DC}
-C {sg13g2_pr/cap_cpara.sym} 1500 4300 0 0 {name=CJ4 model=cparasitic C=100f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1500 4300 0 0 {name=CR4 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1500 4270 0 0 {name=l192 lab=S3}
-C {lab_pin.sym} 1500 4330 0 0 {name=l193 lab=S4}
+C {lab_pin.sym} 1500 4330 0 0 {name=l193 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1800 4200 0 0 {name=CW28 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1800 4170 0 0 {name=l195 lab=DB}
 C {lab_pin.sym} 1800 4230 0 0 {name=l196 lab=VSS}
@@ -312,7 +312,7 @@ C {lab_pin.sym} 2300 4530 0 0 {name=l208 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2500 4500 0 0 {name=CW35 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2500 4470 0 0 {name=l209 lab=CB4}
 C {lab_pin.sym} 2500 4530 0 0 {name=l210 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 4800 0 0 {name=CW36 model=cparasitic C=60f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2300 4800 0 0 {name=CW36 model=cparasitic C=40f spiceprefix=X}
 C {lab_pin.sym} 2300 4770 0 0 {name=l211 lab=S4}
 C {lab_pin.sym} 2300 4830 0 0 {name=l212 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 5600 0 0 {name=MNA5 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -351,15 +351,15 @@ C {lab_pin.sym} 900 5630 0 0 {name=l238 lab=DA}
 C {sg13g2_pr/cap_cmim.sym} 1200 5600 0 0 {name=CB5 model=cap_cmim w=41.2e-6 l=41.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 5570 0 0 {name=l239 lab=B5}
 C {lab_pin.sym} 1200 5630 0 0 {name=l240 lab=DB}
-C {sg13g2_pr/cap_cmim.sym} 900 5900 0 0 {name=CSA5 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 5900 0 0 {name=CSA5 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 5870 0 0 {name=l241 lab=CA5}
 C {lab_pin.sym} 900 5930 0 0 {name=l242 lab=DC}
-C {sg13g2_pr/cap_cmim.sym} 1200 5900 0 0 {name=CSB5 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 5900 0 0 {name=CSB5 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 5870 0 0 {name=l243 lab=CB5}
 C {lab_pin.sym} 1200 5930 0 0 {name=l244 lab=DD}
-C {sg13g2_pr/cap_cpara.sym} 1500 5700 0 0 {name=CJ5 model=cparasitic C=100f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1500 5700 0 0 {name=CR5 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1500 5670 0 0 {name=l245 lab=S4}
-C {lab_pin.sym} 1500 5730 0 0 {name=l246 lab=VOUT}
+C {lab_pin.sym} 1500 5730 0 0 {name=l246 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1800 5600 0 0 {name=CW37 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1800 5570 0 0 {name=l248 lab=DA}
 C {lab_pin.sym} 1800 5630 0 0 {name=l249 lab=VSS}
@@ -384,6 +384,6 @@ C {lab_pin.sym} 2300 5930 0 0 {name=l261 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2500 5900 0 0 {name=CW44 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2500 5870 0 0 {name=l262 lab=CB5}
 C {lab_pin.sym} 2500 5930 0 0 {name=l263 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 6200 0 0 {name=CW45 model=cparasitic C=60f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2300 6200 0 0 {name=CW45 model=cparasitic C=40f spiceprefix=X}
 C {lab_pin.sym} 2300 6170 0 0 {name=l264 lab=VOUT}
 C {lab_pin.sym} 2300 6230 0 0 {name=l265 lab=VSS}
