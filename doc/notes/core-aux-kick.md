@@ -17,6 +17,6 @@ Both branches agree to within 0.0001. Cs is now 7u x 7u in both branches of ever
 
 The larger kick adds to the gate-to-drain voltage of the main PMOS while its node is high. In the stage bench the largest terminal pair of any stage device is 0.99 V at every corner and crossing, at 1.32 V included (stage_vmax_v, regulation case).
 
-Each auxiliary driver now carries five caps of 73.5 fF instead of 54 fF, about 0.1 pF more than the 0.5 pF that cp_driver_aux was sized for, so its edges in the pump are slower than the timing bench shows with its fixed load. The rise bench at tt gives 4.013 V at the end and a rise time of 5.47 us, against 4.014 V and 5.32 us with the 54 fF caps.
+Each auxiliary driver now carries five caps of 73.5 fF instead of 54 fF, about 0.1 pF more than the 0.5 pF that cp_driver_aux was sized for, so its edges in the pump are slower than the timing bench shows with its fixed load. The rise bench at tt gives 4.013 V at the end and a rise time of 5.47 us with the ring still on the stage output, against 4.014 V and 5.32 us with the 54 fF caps in the whole sign-off run on the earlier phase generator.
 
 The stage bench drives the phases from 3 ns ramps through 300 ohm (main) and 10 kOhm (auxiliary), five stages' share of the driver output resistance. A pumped node that floats leaves only tens of fF on its driver, so the ramp sets the edge (2.4 to 2.7 ns main and 2.4 ns auxiliary, 10 to 90%). With 2 ns ramps the same caps gave ratios about 0.015 higher.
