@@ -23,4 +23,4 @@ To find the element that stops the run, the stress deck at tt and 1.32 V was run
 | ring-to-substrate capacitance diodes only | stopped at 0.758 us, on a pumped node of stage 3 |
 | PWell-to-ring capacitance diode with grading coefficients of 0.01 | stopped at 0.433 us, on dis |
 
-The stops come from the junction capacitance of the isolbox's level-1 diodes, and not from its nonlinearity, since an almost linear diode capacitance stops the run as well, while a capacitor element of the same size does not. The solver mechanism was not found. cp_core therefore keeps fixed capacitors for the isolation box. The ring now sits on the stage input (design note: Pump core well junctions), so the PWell-to-ring junction is at zero bias and only the ring-to-substrate junction is left, as a 20 fF capacitor (CR) on the stage input. The stage bench keeps the full isolbox.
+The stops come from the junction capacitance of the isolbox's level-1 diodes, and not from its nonlinearity, since an almost linear diode capacitance stops the run as well, while a capacitor element of the same size does not. The solver mechanism was not found. cp_core therefore keeps fixed capacitors for the isolation box. The ring now sits on the stage input (design note "Pump core: well junctions"), so the PWell-to-ring junction is at zero bias and only the ring-to-substrate junction is left, as a 20 fF capacitor (CR) on the stage input. The stage bench keeps the full isolbox.

@@ -36,4 +36,4 @@ The ring is therefore tied to the stage input, with the PWell, and the PMOS sit 
 
 The PMOS drain junction forward bias stays at 0.51 V or less and its net charge is below the bench's floor, so its vertical PNP to the substrate (the kit's pnpMPA has a gain of about 1.1) costs nothing measurable, and the NWell tie is unchanged.
 
-With the ring on the stage input and Cs of 7u x 7u, the rise bench at tt gives 4.013 V at the end and a rise time of 5.52 us, against 4.013 V and 5.47 us with the ring on the stage output. The stress bench is in the design note: Pump core aux node left below its stage output.
+With the ring on the stage input and Cs of 7u x 7u, the rise bench at tt gives 4.013 V at the end and a rise time of 5.52 us, against 4.013 V and 5.47 us with the ring on the stage output. The stress bench result is in the design note "Pump core: auxiliary node left below its stage output".
