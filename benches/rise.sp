@@ -21,6 +21,9 @@ xdut vdd 0 clk vref en dis vout fire idle lunboost_analog
 cload vout 0 20p
 bload vout 0 i=5u*tanh(max(v(vout), 0)/0.2)
 
+* the rail's idle state, held only through the operating point, which does not converge from scratch
+.ic v(xdut.xpump.vrail)=1.0
+
 .control
 set num_threads=1
 save v(vout) v(en) v(fire) v(idle) i(vsupply) v(xdut.xpump.da) v(xdut.xpump.db) v(xdut.xpump.vrail)
