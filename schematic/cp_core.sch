@@ -387,3 +387,54 @@ C {lab_pin.sym} 2500 5930 0 0 {name=l263 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2300 6200 0 0 {name=CW45 model=cparasitic C=40f spiceprefix=X}
 C {lab_pin.sym} 2300 6170 0 0 {name=l264 lab=VOUT}
 C {lab_pin.sym} 2300 6230 0 0 {name=l265 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MCXA1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 930 0 1 {name=l901 lab=CA1}
+C {lab_pin.sym} 20 870 0 1 {name=l902 lab=S1}
+C {lab_pin.sym} -20 900 0 0 {name=l903 lab=CB1}
+C {lab_pin.sym} 20 900 0 1 {name=l904 lab=S1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MCXB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 930 0 1 {name=l905 lab=CB1}
+C {lab_pin.sym} 420 870 0 1 {name=l906 lab=S1}
+C {lab_pin.sym} 380 900 0 0 {name=l907 lab=CA1}
+C {lab_pin.sym} 420 900 0 1 {name=l908 lab=S1}
+T {0.5u/0.13u, gate on the other branch's auxiliary node: returns cA to the stage output in every slot of the other branch, even when the main pmos still conducts and holds the pumped node at the stage output} 60 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2300 0 0 {name=MCXA2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2330 0 1 {name=l909 lab=CA2}
+C {lab_pin.sym} 20 2270 0 1 {name=l910 lab=S2}
+C {lab_pin.sym} -20 2300 0 0 {name=l911 lab=CB2}
+C {lab_pin.sym} 20 2300 0 1 {name=l912 lab=S2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2300 0 0 {name=MCXB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2330 0 1 {name=l913 lab=CB2}
+C {lab_pin.sym} 420 2270 0 1 {name=l914 lab=S2}
+C {lab_pin.sym} 380 2300 0 0 {name=l915 lab=CA2}
+C {lab_pin.sym} 420 2300 0 1 {name=l916 lab=S2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3700 0 0 {name=MCXA3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3730 0 1 {name=l917 lab=CA3}
+C {lab_pin.sym} 20 3670 0 1 {name=l918 lab=S3}
+C {lab_pin.sym} -20 3700 0 0 {name=l919 lab=CB3}
+C {lab_pin.sym} 20 3700 0 1 {name=l920 lab=S3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3700 0 0 {name=MCXB3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 3730 0 1 {name=l921 lab=CB3}
+C {lab_pin.sym} 420 3670 0 1 {name=l922 lab=S3}
+C {lab_pin.sym} 380 3700 0 0 {name=l923 lab=CA3}
+C {lab_pin.sym} 420 3700 0 1 {name=l924 lab=S3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5100 0 0 {name=MCXA4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5130 0 1 {name=l925 lab=CA4}
+C {lab_pin.sym} 20 5070 0 1 {name=l926 lab=S4}
+C {lab_pin.sym} -20 5100 0 0 {name=l927 lab=CB4}
+C {lab_pin.sym} 20 5100 0 1 {name=l928 lab=S4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 5100 0 0 {name=MCXB4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 5130 0 1 {name=l929 lab=CB4}
+C {lab_pin.sym} 420 5070 0 1 {name=l930 lab=S4}
+C {lab_pin.sym} 380 5100 0 0 {name=l931 lab=CA4}
+C {lab_pin.sym} 420 5100 0 1 {name=l932 lab=S4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 6500 0 0 {name=MCXA5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 6530 0 1 {name=l933 lab=CA5}
+C {lab_pin.sym} 20 6470 0 1 {name=l934 lab=S5}
+C {lab_pin.sym} -20 6500 0 0 {name=l935 lab=CB5}
+C {lab_pin.sym} 20 6500 0 1 {name=l936 lab=S5}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 6500 0 0 {name=MCXB5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 6530 0 1 {name=l937 lab=CB5}
+C {lab_pin.sym} 420 6470 0 1 {name=l938 lab=S5}
+C {lab_pin.sym} 380 6500 0 0 {name=l939 lab=CA5}
+C {lab_pin.sym} 420 6500 0 1 {name=l940 lab=S5}
