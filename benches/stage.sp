@@ -10,6 +10,8 @@ xmpa a ca sout nwa sg13_lv_pmos w=12u l=0.13u ng=6 m=1
 xmpb b cb sout nwb sg13_lv_pmos w=12u l=0.13u ng=6 m=1
 xmca ca a sout nca sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 xmcb cb b sout ncb sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+xmcxa ca cb sout nca sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+xmcxb cb ca sout ncb sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 xca a DA cap_cmim w=41.2e-6 l=41.2e-6 m=1
 xcb b DB cap_cmim w=41.2e-6 l=41.2e-6 m=1
 xcsa ca DC cap_cmim w={cs_side} l={cs_side} m=1

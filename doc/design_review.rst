@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each entry is a case that was worked through the plan against the requirements before design work and failed, with the fix taken and the test or run that covers it. Entries R1 to R10 were found before any circuit existed. Entries S1 to S3 were found later by reading the plan, and were then run on the circuit where a block existed. Entry C1 is a change of the architecture made during design, reviewed in the same form.
+Each entry is a case that was worked through the plan against the requirements before design work and failed, with the fix taken and the test or run that covers it. Entries R1 to R10 were found before any circuit existed. Entries S1 to S3 were found later by reading the plan, and were then run on the circuit where a block existed. Entry C1 is a change of the architecture made during design, reviewed in the same form. Entries R11 to R19 were found in the first whole circuit, with the runs named in each, and entry C2 is a change of the pump core made while they were fixed.
 
 .. list-table::
    :header-rows: 1
@@ -80,5 +80,55 @@ Each entry is a case that was worked through the plan against the requirements b
    * - C1
      - Current-starved delay cells on the constant-gm bias follow its current, which moves from 1.0 uA at slow to 4.4 uA at fast, and the supply. The turn-off interval then spans 0.31 ns at fast to 10.2 ns at slow against 1.5 to 6 ns, and at slow the delay chain fills most of the slot.
      - serious
-     - Each delay half is an inverter driving an rppd resistor into a MIM capacitor, squared by a long-channel detector. The interval follows R C, which moves about 1.5 times over the corners. This departs from the current-starved delay line of the specification and stays on the pending list.
+     - Each delay half is an inverter driving an rppd resistor into a MIM capacitor, squared by a long-channel detector. The interval follows R C, which moves about 1.5 times over the corners. Replaced since by current-starved cells on a VREF/R current (R16).
      - timing bench at each corner (turnoff_min and turnoff_max rows)
+   * - R11
+     - The branch select was a NOR latch whose requests took both latch outputs. With both slot flip-flops set the latch rests with both outputs low, both requests stay high, and both main phases fire every slot with both auxiliary phases low, so VOUT drains back through the chain (unloaded bench at tt and fast, 1.08 V: 3.74 and 3.58 V from a 4.0 V preset).
+     - serious
+     - The requests take TOG and its inverse, so at most one slot flip-flop is set at a boundary, and IDLE clears TOG. Preset benches hold the slot flip-flops and the latch at a legal state through the operating point. Fixed: the unloaded bench gives 5.59 V at tt and fast.
+     - both_high_ns in the rise, unloaded and stress benches (project rows, at most 0 ns), stress sequence from a power-up with EN high
+   * - R12
+     - At slow the auxiliary kick was too small for the main PMOS and the rail's pass drive was capped near 100 uA, so VRAIL sat at 0.61 to 0.75 V through the rise and the rise stopped at 3.15 V.
+     - serious
+     - Cs is 7u x 7u (kick 0.78 to 0.82 of the rail in the stage bench). The rail's tail follows its load, so the pass drive is no longer capped, and its reservoir is 16000 um2. The rail bench with the drivers pulsed gives a lowest VRAIL of 0.913 V at slow.
+     - stage bench (kick_ratio), rail bench (vrail_min_v), rise bench at slow (vrail_min_v)
+   * - R13
+     - The rail sat 21 mV above VREF at fast, which the stress budget cannot carry.
+     - serious
+     - Each side of the rail amplifier is copied in full onto the pass gate, and the pass device is cut off whenever VRAIL is above VREF. The rail bench gives an offset of 0.03, -2.88 and 2.97 mV at tt, slow and fast.
+     - rail bench (offset_mv), stress bench at fast
+   * - R14
+     - In idle the rail was pulled to ground, so the auxiliary phases fell and kicked every auxiliary node below its stage output, which turned every main PMOS on.
+     - serious
+     - The rail holds VREF through idle on a trickle tail (within 6.1 mV, rail bench). The stress sequence holds 5 us of idle before a re-enable and prints the output at its end (vout_idle_end_v). See also C2.
+     - rail bench (vrail_idle_v), timing bench (idle_aux_min_v), stress bench
+   * - R15
+     - After a main fall the receiving node dips below its isolated PWell for the turn-off interval, and the giving node rises above its NWell. The isolation box was a capacitor in every bench.
+     - serious
+     - The stage bench runs one stage with the kit isolbox at enable, in the rise and in regulation: the NMOS drain junction reaches 0.87 V forward at slow at enable, 0.45 V in regulation, and the charge lost is at most 0.31% of the charge moved (5.1% at enable at the slow, hot crossing). The ring is tied to the stage input, so the vertical NPN current comes from the input. The isolbox still stops whole-circuit transients and stays a capacitor there.
+     - stage bench (well_forward_v, junction_loss_pct), stress bench (vfwd per stage)
+   * - R16
+     - The turn-off delays were RC halves, not the current-starved line that the specification names.
+     - moderate
+     - Current-starved delay cells on VRAIL, biased by VREF across an rppd resistor through an amplifier loop. The turn-off interval is 3.10 to 3.35 ns at tt, 3.75 to 4.02 ns at slow and 2.71 to 2.97 ns at fast (timing bench).
+     - timing bench at every corner (turnoff_min, turnoff_max, bias_pm_deg), crossings sweep
+   * - R17
+     - The top stack device holds a quarter of VOUT plus a threshold, and no slow figure existed.
+     - serious
+     - Measured: the stack group peaks at 1.358 V in the stress bench at slow and 1.32 V (run with default current and voltage tolerances), and the discharge bench gives 1.32 V at slow and 1.32 V.
+     - stress bench at slow (vmax_stack_v), discharge bench
+   * - R18
+     - The unloaded bench's output carried 60 fF and no divider.
+     - moderate
+     - The bench carries the 20 pF load capacitor and the divider, with no load current.
+     - unloaded bench
+   * - R19
+     - Solver tolerances moved a figure, and whole-circuit runs stopped with "timestep too small".
+     - serious
+     - Each stop fell on the switching of the first delay of the phase generator, with every logic state legal, and the same deck ran past it with any small change of the solver options. The root cause in the solver was not found. See the design note on the whole-circuit time step for the options and the comparison at tighter ones.
+     - tolerance study in the design note; every whole-circuit bench at every corner in the sign-off run
+   * - C2
+     - Found while fixing R14: the auxiliary node of a branch can be left below its stage output after the auxiliary return, because the main PMOS gate is pulled down by its channel as the giving node falls. Its main PMOS then holds the pumped node at the stage output, so mc, which waits for the pumped node to fall below the stage output, never acts, and each kick adds 0.8 V (stress bench at tt and 1.32 V: 3.20 V).
+     - serious
+     - A second small PMOS on each auxiliary node, from the stage output with its gate on the other branch's auxiliary node, returns it to the stage output in every slot of the other branch, whatever the state of the pumped node.
+     - stress bench at every corner (vmax_aux_v, vmax_pmos_v)

@@ -430,11 +430,11 @@ C {lab_pin.sym} 380 5100 0 0 {name=l931 lab=CA4}
 C {lab_pin.sym} 420 5100 0 1 {name=l932 lab=S4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 6500 0 0 {name=MCXA5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 6530 0 1 {name=l933 lab=CA5}
-C {lab_pin.sym} 20 6470 0 1 {name=l934 lab=S5}
+C {lab_pin.sym} 20 6470 0 1 {name=l934 lab=VOUT}
 C {lab_pin.sym} -20 6500 0 0 {name=l935 lab=CB5}
-C {lab_pin.sym} 20 6500 0 1 {name=l936 lab=S5}
+C {lab_pin.sym} 20 6500 0 1 {name=l936 lab=VOUT}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 6500 0 0 {name=MCXB5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 6530 0 1 {name=l937 lab=CB5}
-C {lab_pin.sym} 420 6470 0 1 {name=l938 lab=S5}
+C {lab_pin.sym} 420 6470 0 1 {name=l938 lab=VOUT}
 C {lab_pin.sym} 380 6500 0 0 {name=l939 lab=CA5}
-C {lab_pin.sym} 420 6500 0 1 {name=l940 lab=S5}
+C {lab_pin.sym} 420 6500 0 1 {name=l940 lab=VOUT}

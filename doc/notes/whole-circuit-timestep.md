@@ -28,3 +28,15 @@ Four ngspice options, set for every simulation in the sign-off configuration, ca
 | abstol = 1e-9, vntol = 1e-5 | current tolerance of 1 nA and voltage tolerance of 10 uV, against 1 pA and 1 uV by default | the stop of the regulation bench at fast at 1.056 us, 5.6 ns after a falling CLK edge |
 
 The rise and stress benches at fast still stop with these options, at 2.756 and 0.856 us, again 5.6 ns after a falling CLK edge, when the first delay of the phase generator ends, and the stress bench at slow stops at 2.400 us. The stops at fast fell at the same instant whatever the time step control (reltol 1e-3, itl4 = 100). Their root cause was not found, and those two figures stay unmeasured on the pending list. Trap integration, an abstol of 1e-8 and a gmin of 1e-10 each ran the stress bench at fast past its stop (to 1.2 us), and a gmin of 1e-10 did not carry the rise bench at fast past 2.156 us. A whole sign-off run with trap integration was made and stopped early. It passed the fast stops, but it stopped in 3 of the 30 mismatch samples, 0.4 ns into a strobe while FB sat near the trip point, and its rise bench at slow ended at 3.15 V, against 3.99 V with gear (the same deck run by hand with cshunt and rshunt). It also showed the unloaded output at tt and fast falling from its 4.0 V preset, which had not been run with gear at that time. Gear was kept, because a method that changes a figure by that much is not trusted without a time step study, which was not run. Replacing every r3_cmc resistor by an ideal one did not remove the NaN at slow. The smallest currents that the benches judge are the divider current (0.4 to 0.9 uA) and the supply current, and 1 nA is under 0.3% of the smaller of them. The effect of the options on the figures was not run separately. Every whole-circuit bench keeps the 0.25 ns maximum step.
+
+## After the branch-select fix
+
+With the branch select fixed (design note: Unloaded output falls at tt and fast) the stops remained with the same options: the rise bench at fast stopped at 0.956 us and the stress bench at 1.32 V at 0.861 us (fast) and 4.400 us (slow), all on node vdd. The rise bench at fast was rerun to its stop with every node saved. Every logic and phase state was legal at the stop (GA high, GB low, TOG high, PA high, DA at 0.998 V, the first fired slot closing), and the stop fell 5.8 ns after the CLK edge, as the detector of the first delay half crossed mid-rail and C1 began to fall. The three delay halves alone, with the same corner and options, ran 10 us without a stop. The same whole deck ran past the stop with gmin = 1e-10, with the default abstol and vntol, and with ideal resistors in the delay halves. With the default abstol and vntol the full rise and stress runs at fast stopped at the same event one slot later (1.956 and 1.256 us), and a 0.5 ns maximum step stopped the rise bench at tt at 1.607 us, 6.7 ns after a CLK edge.
+
+The RC delay halves were then replaced by current-starved cells (R16), and the rail holds VREF through idle (R14). The stops did not go away. The rise bench at tt stopped at 3.008 us, again as the first delay's output C1 switched, 7.6 ns after a CLK edge, and the stress bench at fast at 13.000 us, 0.3 ns after the re-enable. In the rise bench at tt, a copy run from 2.9 us to 3.02 us passed the stop with any one of gmin = 1e-10, cshunt = 1e-16, rshunt = 1e10 or the default abstol and vntol. At the stop, four internal nodes of stacked gates that are off (ga_mn, gb_mp and half_sn in the phase generator, an internal node of the comparator's output latch) sat 0.10 to 0.15 V outside the rails, held only by their junctions.
+
+The stop is a Newton failure at one time point that any small change of the solver's path avoids, and no circuit state at the stops was illegal. The project options now add 0.1 fF (cshunt = 1e-16) from every node to ground, less than any wire in the layout, in place of 10 aF.
+
+## Tolerance study
+
+Each whole-circuit figure was compared at the project's options (method=gear reltol=1e-4 cshunt=1e-16 rshunt=1e12 abstol=1e-9 vntol=1e-5) and at tighter ones (reltol=1e-5 with the default abstol and vntol, same cshunt and rshunt). The project-option figures are those of the sign-off run named in the README.
