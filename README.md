@@ -68,13 +68,13 @@ Figures from the first whole sign-off run (`.ci/run` on a clean clone of commit 
 
 ## Running
 
-On a machine with the tools below, `make tt` builds the netlists and runs the whole pump from enable at the typical corner, printing its figures. `make test` builds everything, runs the measurement tests and then the whole sign-off, and is what CI runs (`.ci/run`).
+On a machine with the tools below, `make tt` builds the netlists and runs the whole pump from enable at the typical corner, printing its figures. `make test` builds everything, runs the measurement tests and then the whole sign-off, and is what CI runs (`.ci/run`). `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (slow process at 1.32 V and 85 C, fast process at 1.08 V and -20 C, and each process corner with the other extreme of the passives), which sweeps/crossings.toml defines, and leaves its logs in build/crossings/. It is not part of CI.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the design machines, besides ngspice, xschem and the IHP SG13G2 PDK under PDK_ROOT (Magic, netgen and KLayout follow with the drawn core). `signoff run signoff/lunboost.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits in signoff/lunboost.limits.toml and to the project's own rows in signoff/lunboost.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met or not built yet stands in signoff/pending, one row each with its reason, and CI prints that list.
 
-Every simulation runs with the ngspice options method=gear, reltol=1e-4, cshunt=1e-17, rshunt=1e12, abstol=1e-9 and vntol=1e-5, and every whole-circuit bench with a 0.25 ns maximum step. Without them the whole-circuit runs stop with "timestep too small" (design note: Whole-circuit runs stopped with "timestep too small").
+Every simulation runs with the ngspice options method=gear, reltol=1e-4, cshunt=1e-16, rshunt=1e12, abstol=1e-9 and vntol=1e-5, and every whole-circuit bench with a 0.25 ns maximum step. Without them the whole-circuit runs stop with "timestep too small". The design note on those stops compares the whole-circuit figures with runs at tighter tolerances (design note: Whole-circuit runs stopped with "timestep too small").
 
 ## Benches
 

@@ -19,3 +19,7 @@ Runs of the stress bench at tt and 1.32 V, 20 us:
 The state appears with the previous Cs as well, and a wider mc does not clear it, so neither the Cs size nor the ring tie is its cause. The previous core with the 100 fF capacitor could not be run past 4.40 us on the current phase generator, so which change first let it appear is not known. The whole sign-off run on the earlier phase generator gave 1.354 V at tt.
 
 The limit stays missed. A fix has to return cA to its stage output before the main phase falls, for instance a restoring device that does not depend on the pumped node falling first, or an auxiliary return timed to follow the giving node's settling, and it needs the stress bench at every corner.
+
+## Fix
+
+Each auxiliary node now has a second 0.5u/0.13u PMOS (MCXA, MCXB) from the stage output, with its gate on the other branch's auxiliary node. In every slot of the other branch that gate is kicked 0.8 V below the stage output, so the device returns the node to the stage output whatever the pumped node does. Between slots both auxiliary nodes sit at the stage output and both devices are off. The stress bench at 1.32 V with this fix in stages 1 to 4 (stage 5's pair was left on an unconnected net in that run) gave 1.400 V at tt and 1.362 V at slow, against 3.20 V at tt without it (signoff sim stress, 21 us sequence). The stage bench gives a kick ratio of 0.78 to 0.80 at tt with the added gate load. The sign-off run named in the README has the figures of the final core at every corner.

@@ -9,3 +9,15 @@ With the rail low, the main rise stretches to 4.45 ns at tt and 5.43 ns at the s
 In idle, cp_rail turns its pass device off and pulls VRAIL to ground (R14). The auxiliary driver outputs follow it down, and the bench reports idle_aux_min_v of 0.42 to 0.60 V over the corners and crossings in the window from 1850 to 2000 ns, against 1.0 V with the ideal rail. The phase generator itself holds PC and PD high in idle.
 
 Both faults belong to cp_rail, and the timing bench will meet its targets only once VRAIL holds 1.0 V under the drivers' load and through idle. Until then the generator shares the rail's weakness: a rail that sags far enough stops the pump's clock, where the RC delays on VDD kept running.
+
+## With the rail that holds
+
+With the cp_rail that follows its load and holds VREF through idle (design note: cp_rail: driver rail regulator), the timing bench (signoff sim, tt, slow and fast) gives an average VRAIL while firing of 0.967, 0.947 and 0.978 V and an idle auxiliary level of 0.999, 0.992 and 1.002 V, with no alternation, skip or unfinished-slot errors. The main rise at slow was then 4.15 ns, because the rail still sits 53 mV low there while every slot fires, so the main driver's pull-up rppd was shortened from 12u to 9u. The bench then gives:
+
+| corner | turn-off interval (ns) | overlap (ns) | main rise / fall (ns) | auxiliary fall / rise (ns) |
+|---|---|---|---|---|
+| tt | 3.10 to 3.35 | 1.36 | 2.70 / 2.65 | 3.16 / 2.74 |
+| slow | 3.75 to 4.02 | 1.87 | 3.47 / 3.23 | 3.84 / 3.38 |
+| fast | 2.71 to 2.97 | 0.98 | 2.07 / 2.21 | 2.61 / 2.21 |
+
+The main rise at fast (2.07 ns) and the auxiliary fall at slow (3.84 ns) are the edges closest to the specification's 2 to 4 ns.

@@ -79,3 +79,7 @@ Each figure comes from the bench and corner named, with the old sheet (before) a
 | regulation | tt | CPU time (s) | 639 | 352 |
 
 The two regulation runs were made at the same time on the same machine, and the CPU time is ngspice's total analysis time for the 5 us transient. The generator's supply current in the timing bench is 4 to 5 uA lower at every corner.
+
+## Later changes
+
+The current-starved delay cells and their bias, which replaced the RC halves, bring the sheet to 285 MOS (design note: Phase generator: turn-off interval across corners). The rail now holds VREF through idle, so the enable ramps quoted above no longer occur and the settling count need not cover them (design note: cp_rail: rail held through idle).
