@@ -40,3 +40,7 @@ The stop is a Newton failure at one time point that any small change of the solv
 ## Tolerance study
 
 Each whole-circuit figure was compared at the project's options (method=gear reltol=1e-4 cshunt=1e-16 rshunt=1e12 abstol=1e-9 vntol=1e-5) and at tighter ones (reltol=1e-5 with the default abstol and vntol, same cshunt and rshunt). The project-option figures are those of the sign-off run named in the README.
+
+The tighter runs were started for the rise bench at tt, slow and fast and the stress bench at tt. None gave a figure. The rise bench at slow failed its operating point at these tolerances, and the other three had not finished after the sign-off tool's 60 minute limit (about three times the CPU time at the project's options). The comparison is therefore not made yet and stands on the pending list.
+
+In the sign-off run of commit d138a82 the rise bench at tt stopped at 2.808 us, once more as the first delay's output switched, while the rise at slow and fast, the stress bench at every corner and every other whole-circuit bench ran to their ends. A copy of that rise deck at tt with gmin = 1e-10 ran to its end (4.013 V, rise 4.77 us, against 4.013 V and 5.37 us for the hand-run rise at tt with cshunt = 1e-17 before the last core change), but the same option stopped the rise at slow at 8.85 us. No option tried so far carries every bench, so the project options stay as they are, and the rise at tt is listed as not measured in that run.
