@@ -14,27 +14,29 @@ Lunboost is a regulated 4.0 V program-voltage charge pump for embedded NVM on IH
 
 ## Results
 
-Figures from the first whole sign-off run (`.ci/run` on a clean clone of commit 45e2305, schematics, 2026-12-24, 32 minutes of wall time on 8 cores). Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), at the supply named where a row sets its own.
+Figures from the sign-off run of commit d138a82 (`.ci/run` on a clean clone, 2026-12-24, schematic netlists with estimated wire loads; no figure comes from an extracted layout or from the model yet). Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), at the supply named where a row sets its own.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| output at the end of the rise bench (function, function_tt) | 3.84 to 4.16 V | 4.014 V | 3.15 V | stops | met at tt, pending at slow and fast |
-| rise time to 3.84 V | at most 12 us | 5.32 us | not reached | stops | pending |
-| average output in regulation | 3.84 to 4.16 V | 4.015 V | 4.012 V | 4.013 V | met |
-| ripple | at most 150 mV | 55.7 mV | 54.6 mV | 58.9 mV | met |
-| supply current in regulation | at most 200 uA | 69.3 uA | | | met |
-| divider current in regulation | at most 1 uA | 0.577 uA | 0.409 uA | 0.872 uA | met |
-| unloaded output at 1.08 V | at least 4.5 V | 3.74 V | 5.92 V | 3.58 V | pending |
-| stress at 1.32 V | at most 1.45 V | 1.354 V | stops | stops | met at tt, no slow or fast figure |
-| output sigma, 30 samples at 1.08 V | at most 40 mV | 10.5 mV | | | met |
+| output at the end of the rise bench (function, function_tt) | 3.84 to 4.16 V | stopped | 4.007 V | 4.009 V | met at slow and fast, pending at tt |
+| rise time to 3.84 V | at most 12 us | stopped | 5.38 us | 4.52 us | met at slow and fast, pending at tt |
+| average output in regulation | 3.84 to 4.16 V | 4.014 V | 4.012 V | 4.012 V | met |
+| ripple | at most 150 mV | 57.0 mV | 55.8 mV | 55.7 mV | met |
+| supply current in regulation | at most 200 uA | 114.0 uA | | | met |
+| divider current in regulation | at most 1 uA | 0.572 uA | 0.417 uA | 0.877 uA | met |
+| unloaded output at 1.08 V (schematic core) | at least 4.5 V | 5.62 V | 5.65 V | 5.54 V | met on the schematic, extracted core pending |
+| stress at 1.32 V (schematic core) | at most 1.45 V | 1.389 V | 1.362 V | 1.357 V | met on the schematic, extracted core pending |
+| output sigma, 30 samples at 1.08 V | at most 40 mV | 10.6 mV | | | met |
+| regulation at a 1.0 V supply (stretch) | 3.84 to 4.16 V | | 4.014 V | | met |
 | bias start-up, current against preset | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | met |
-| rail loop phase margin | at least 45 deg | 65.3 deg | 75.7 deg | 76.5 deg | met |
-| discharge, VOUT 20 us after DISCHG | at most 0.2 V | 6.7 mV | 49.9 mV | 9.4 mV | met |
-| turn-off interval | 1.5 to 6 ns | 3.38 to 3.39 ns | 4.10 to 4.14 ns | 2.87 to 2.88 ns | met |
-| auxiliary fall after the main mid-point | at least 0 ns | 0.51 ns | 0.58 ns | 0.57 ns | met |
-| main and auxiliary edges, 10 to 90% | 2 to 4 ns | 2.53 to 2.90 ns | 3.46 to 4.04 ns | 1.96 to 2.18 ns | pending |
+| rail loop phase margin | at least 45 deg | 56.3 deg | 71.2 deg | 54.5 deg | met |
+| discharge, VOUT 20 us after DISCHG | at most 0.2 V | 6.7 mV | 49.6 mV | 9.4 mV | met |
+| turn-off interval | 1.5 to 6 ns | 3.17 to 3.41 ns | 3.83 to 4.10 ns | 2.76 to 3.03 ns | met |
+| auxiliary fall after the main mid-point | at least 0 ns | 1.40 ns | 1.92 ns | 1.01 ns | met |
+| main and auxiliary edges, 10 to 90% | 2 to 4 ns | 2.65 to 3.17 ns | 3.22 to 3.84 ns | 2.06 to 2.61 ns | met |
+| both main phases high (unloaded, stress) | 0 ns | 0 | 0 | 0 | met |
 
-"Stops" means that ngspice ended the run with "timestep too small" before the figure was reached (design note: Whole-circuit runs stopped with "timestep too small"). The unloaded output falls from its 4.0 V preset at tt and fast (design note: Unloaded output falls at tt and fast). Every row that is not met stands in signoff/pending with its reason, so the run ends in SIGNOFF OPEN, not SIGNOFF PASS.
+"Stopped" means that ngspice ended the rise bench at tt with "timestep too small" at 2.81 us (design note: Whole-circuit runs stopped with "timestep too small"). In the stress bench the largest pair is the stage-5 NMOS at tt (1.389 V), and the well junctions of the core reach 0.90 to 1.02 V forward in the power-up and rise (vfwd_v), a figure that the stage bench with the kit's isolation box quantifies (design note: Pump core: well junctions). The 30 mismatch samples give a comparator offset sigma of 2.0 mV and a divider ratio sigma of 0.15% (1530 ppm). The crossings of the ranges are recorded in the design note on crossings. Every row that is not met stands in signoff/pending with its reason, so the run ends in SIGNOFF OPEN, not SIGNOFF PASS.
 
 ## Blocks
 
@@ -78,22 +80,23 @@ Every simulation runs with the ngspice options method=gear, reltol=1e-4, cshunt=
 
 ## Benches
 
-CPU time per run of each bench, from ngspice's total analysis time in the first whole sign-off run (the runs of each bench go in parallel over the cores):
+CPU time per run of each bench, from ngspice's total analysis time in the sign-off run of commit d138a82. Other simulations shared the 8 cores during that run, so the times are high by up to about a half.
 
 | bench | runs | CPU time per run | prints |
 |---|---|---|---|
-| rise | tt, slow, fast | 1415 s (tt), 1442 s (slow), stopped at 287 s (fast) | rise_us, vout_end_v |
-| regulation | tt, slow, fast, slow at 1.0 V | 445 to 462 s | vout_avg_v, ripple_mv, idd_ua, idiv_ua |
-| unloaded | tt, slow, fast at 1.08 V | 439 to 506 s | vout_v, vout_rise_v, drift_mv |
-| stress | tt, slow, fast at 1.32 V | 1484 s (tt), stopped at 250 s (slow) and 80 s (fast) | vmax_v and peaks per group and stage |
-| mismatch | 30 samples at tt, 1.08 V | about 25 s | vout_shift_mv, offset_mv |
-| timing | tt, slow, fast | 138 to 143 s | turn-off, overlap, edges, strobe to sample |
+| rise | tt, slow, fast | 2322 to 2380 s (tt stopped at 561 s) | rise_us, vout_end_v, vrail_min_v, both_high_ns |
+| regulation | tt, slow, fast, slow at 1.0 V | 629 to 858 s | vout_avg_v, ripple_mv, idd_ua, idiv_ua |
+| unloaded | tt, slow, fast at 1.08 V | 781 to 1026 s | vout_v, vout_rise_v, drift_mv, both_high_ns |
+| stress | tt, slow, fast at 1.32 V | 2147 to 2284 s | vmax_v, peaks per group and stage, vfwd per stage, both_high_ns |
+| mismatch | 30 samples at tt, 1.08 V | about 25 s | vout_shift_mv, offset_mv, ratio_error_ppm |
+| timing | tt, slow, fast | 237 to 249 s | turn-off, overlap, edges, strobe to sample, delay bias loop |
+| rail | tt, slow, fast | 78 to 89 s | phase_margin_deg, iq_ua, offset_mv, vrail_min_v, vrail_idle_v |
 | discharge | tt, slow, fast | 2 to 3 s | vout_final_v, t_discharge_us, vmax_stack_v, idiv_ua |
-| rail | tt, slow, fast | 3 to 4 s | phase_margin_deg, iq_ua |
-| startup | tt, slow, fast | 1 to 2 s | ibias_ratio |
-| comparator | none (no row) | | resolve time, offset |
+| startup | tt, slow, fast | 2 to 3 s | ibias_ratio |
+| stage | none in CI (no row) | about 6 s | kick_ratio, well_forward_v, junction_loss_pct, stage_vmax_v |
+| comparator | none in CI (no row) | | resolve time, offset |
 
-The CI run took 1932 s of wall time on 8 cores, over the 30 minute aim, although three whole-circuit runs stopped early.
+The spec group of that run took 3075 s of wall time on 8 cores, over the 30 minute aim.
 
 ## Design notes
 
