@@ -189,6 +189,26 @@ def find_instance(cells, top, path, cell):
     return mapping, cells[child][1]
 
 
+# an extracted core has its devices renumbered, so its nets name the group and the stage
+RENUMBERED = re.compile(r"^\d+$")
+CORE_NODE = re.compile(r"^(a|b|ca|cb)(\d+)$")
+
+
+def core_group_by_nets(name, nodes, model):
+    """Group and stage of a core MOS from its drain, gate and source nets."""
+    drain, gate, source, _ = nodes
+    stages = {int(match.group(2)) for match in map(CORE_NODE.match, (drain, gate, source)) if match}
+    if len(stages) != 1:
+        raise StressError(f"{name} fits no device group by its nets {drain} {gate} {source}")
+    if model == "sg13_lv_nmos":
+        group = "nmos"
+    elif any(node.startswith(("ca", "cb")) and CORE_NODE.match(node) for node in (drain, source)):
+        group = "aux"
+    else:
+        group = "pmos"
+    return group, stages.pop()
+
+
 def devices(cells, top, groups=GROUPS):
     """List (group, stage, name, {terminal: node}, model) for every MOS of the groups."""
     found = []
@@ -201,10 +221,13 @@ def devices(cells, top, groups=GROUPS):
                 raise StressError(f"{path}.{name} has {len(nodes)} terminals")
             bare = name[1:] if name.startswith("x") else name
             group = next((label for prefix, label in prefixes if bare.startswith(prefix)), None)
-            if group is None:
+            if group is not None:
+                digits = re.findall(r"(\d+)", bare)
+                stage = int(digits[-1]) if group != "stack" and digits else None
+            elif cell == "cp_core" and RENUMBERED.match(bare):
+                group, stage = core_group_by_nets(f"{path}.{name}", nodes, model)
+            else:
                 raise StressError(f"{path}.{name} fits no device group")
-            digits = re.findall(r"(\d+)", bare)
-            stage = int(digits[-1]) if group != "stack" and digits else None
             terminals = {terminal: mapping[node] for terminal, node in zip(TERMINALS, nodes)}
             found.append((group, stage, f"{path}.{name}", terminals, model))
     if not found:

@@ -90,3 +90,20 @@ def test_bad_input_fails(netlist, raw):
     code, figures, text = run(netlist, raw)
     assert code != 0
     assert "vmax_v" not in figures
+
+
+def test_extracted_core_is_grouped_by_its_nets():
+    # renumbered devices: the nmos with drain and source swapped, an auxiliary pmos on cb2
+    code, figures, text = run("pump_extracted.sp", "sine.raw")
+    assert code == 0, text
+    assert figures["vmax_nmos_v"] == pytest.approx(2.1, abs=1e-3)
+    assert figures["vmax_aux_v"] == pytest.approx(4.9, abs=1e-3)
+    assert figures["vmax_stage2_v"] == pytest.approx(4.9, abs=1e-3)
+    assert "vmax_pmos_v" not in figures
+    assert "worst device xdut.xpump.xcore.x1" in text
+
+
+def test_extracted_device_without_stage_nets_fails():
+    code, figures, text = run("pump_unclassified.sp", "sine.raw")
+    assert code != 0
+    assert "fits no device group" in text

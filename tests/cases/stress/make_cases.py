@@ -46,6 +46,7 @@ def main():
         "v(xdut.xpump.xcore.a2)": 0.3 + 1.2 * np.sin(phase),
         "v(xdut.xpump.xcore.b2)": zero + 1.2,
         "v(xdut.xpump.xcore.w2)": zero + 1.2,
+        "v(xdut.xpump.xcore.cb2)": zero + 4.0,
         "v(xdut.xdischarge.n1)": zero + 3.5,
     }
     write_raw("sine.raw", base)
