@@ -8,7 +8,7 @@ RLOG vlog_src vlog 1
 
 * bias device of the bias cell, 2 uA
 IBIAS vlog nbias 2u
-XMBIAS nbias nbias 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+XMBIAS nbias nbias 0 0 sg13_lv_nmos w=2u l=2u ng=1
 
 * reference through its source impedance
 VREFS vref_src 0 1.0

@@ -11,8 +11,15 @@ XDIV vout t3 t2 fb 0 cp_divider
 XDIS vout t3 t2 fb dischg vdd 0 cp_discharge
 
 * 20 pF load plus the core capacitance that follows VOUT down
-XLOAD vout 0 cap_cmim w=57.735e-6 l=57.735e-6 m=4 ic=4.16
-XCORE vout 0 cap_cmim w=57.735e-6 l=57.735e-6 m=5 ic=4.16
+XLOAD1 vout 0 cap_cmim w=57.735e-6 l=57.735e-6 ic=4.16
+XLOAD2 vout 0 cap_cmim w=57.735e-6 l=57.735e-6 ic=4.16
+XLOAD3 vout 0 cap_cmim w=57.735e-6 l=57.735e-6 ic=4.16
+XLOAD4 vout 0 cap_cmim w=57.735e-6 l=57.735e-6 ic=4.16
+XCORE1 vout 0 cap_cmim w=57.735e-6 l=57.735e-6 ic=4.16
+XCORE2 vout 0 cap_cmim w=57.735e-6 l=57.735e-6 ic=4.16
+XCORE3 vout 0 cap_cmim w=57.735e-6 l=57.735e-6 ic=4.16
+XCORE4 vout 0 cap_cmim w=57.735e-6 l=57.735e-6 ic=4.16
+XCORE5 vout 0 cap_cmim w=57.735e-6 l=57.735e-6 ic=4.16
 
 * divider current, own copy on a fixed 4.16 V
 VTOP top 0 4.16

@@ -5,7 +5,7 @@ RSUP vsup vdd 1
 
 * bias device of the bias cell, 2 uA
 IBIAS vdd nbias 2u
-XMBIAS nbias nbias 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+XMBIAS nbias nbias 0 0 sg13_lv_nmos w=2u l=2u ng=1
 
 VREFS vref_src 0 1.0
 RREF vref_src vref 10k

@@ -34,6 +34,7 @@ xdividercopy dividertop copyt3 copyt2 copyfb 0 cp_divider
 set num_threads=1
 save v(vout) v(fire) v(idle) i(vsupply) i(vdivider) v(xdut.fb)
 tran 0.25n 5u
+write regulation.raw v(vout)
 meas tran vout_avg_v avg v(vout) from=2u to=5u
 meas tran vout_min_v min v(vout) from=2u to=5u
 meas tran vout_max_v max v(vout) from=2u to=5u

@@ -194,3 +194,30 @@ C {lab_pin.sym} 820 190 0 0 {name=l114 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 900 160 0 0 {name=CW12 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 900 130 0 0 {name=l115 lab=RUN}
 C {lab_pin.sym} 900 190 0 0 {name=l116 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1100 160 0 0 {name=CW13 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1100 130 0 0 {name=w13a lab=XA}
+C {lab_pin.sym} 1100 190 0 0 {name=w13b lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1300 160 0 0 {name=CW14 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1300 130 0 0 {name=w14a lab=XB}
+C {lab_pin.sym} 1300 190 0 0 {name=w14b lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1500 160 0 0 {name=CW15 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1500 130 0 0 {name=w15a lab=TAIL}
+C {lab_pin.sym} 1500 190 0 0 {name=w15b lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1700 160 0 0 {name=CW16 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1700 130 0 0 {name=w16a lab=ES1}
+C {lab_pin.sym} 1700 190 0 0 {name=w16b lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1900 160 0 0 {name=CW17 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1900 130 0 0 {name=w17a lab=ES2}
+C {lab_pin.sym} 1900 190 0 0 {name=w17b lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2100 160 0 0 {name=CW18 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2100 130 0 0 {name=w18a lab=SETA}
+C {lab_pin.sym} 2100 190 0 0 {name=w18b lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2300 160 0 0 {name=CW19 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2300 130 0 0 {name=w19a lab=SETB}
+C {lab_pin.sym} 2300 190 0 0 {name=w19b lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2500 160 0 0 {name=CW20 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2500 130 0 0 {name=w20a lab=FIREB}
+C {lab_pin.sym} 2500 190 0 0 {name=w20b lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2700 160 0 0 {name=CW21 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2700 130 0 0 {name=w21a lab=FIRE}
+C {lab_pin.sym} 2700 190 0 0 {name=w21b lab=VSS}

@@ -13,9 +13,8 @@ C {iopin.sym} -400 -200 0 0 {name=p6 lab=VOUT}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=VSS}
 T {sg13_lv devices take their junction areas from w and ng (as=0, pre-layout)} -420 -700 0 0 0.2 0.2 {}
 T {each stage nmos pair sits in an isolated pwell inside its own nwell ring, both tied to the stage input; the pmos sit in a separate nwell on the stage output} -420 -670 0 0 0.2 0.2 {}
-T {CR stands in for the ring-to-substrate junction, because the junction capacitance of the kit isolbox stops whole-circuit transients} -420 -640 0 0 0.2 0.2 {}
 T {cap_cmim top plate (c0) on the pumped node and Metal5 bottom plate (c1) on the phase net} -420 -610 0 0 0.2 0.2 {}
-T {plate parasitics are added as cparasitic because the kit model has none} -420 -580 0 0 0.2 0.2 {}
+T {wire loads and plate parasitics come from the extracted layout, so this sheet carries none} -420 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNA1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=A1}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=VDD}
@@ -63,42 +62,7 @@ T {7u x 7u, 73.5 fF: kicks cA by 0.77 to 0.82 of the rail swing at every corner 
 C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=CSB1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 270 0 0 {name=l31 lab=CB1}
 C {lab_pin.sym} 1200 330 0 0 {name=l32 lab=DD}
-C {sg13g2_pr/cap_cpara.sym} 1500 100 0 0 {name=CR1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1500 70 0 0 {name=l33 lab=VDD}
-C {lab_pin.sym} 1500 130 0 0 {name=l34 lab=VSS}
-T {16u x 10u isolated pwell, about 20 fF of ring-to-substrate junction; ring on the stage input, not the output: a receiving node dips below the pwell after each main fall, and a ring on the output would collect that vertical npn current from the stage output} 1560 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1800 -30 0 0 {name=l36 lab=DA}
-C {lab_pin.sym} 1800 30 0 0 {name=l37 lab=VSS}
-T {Metal5 bottom plate to substrate: about 1800 um2 at 7.1 aF/um2 plus fringe and feed} 1840 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2000 -30 0 0 {name=l38 lab=DB}
-C {lab_pin.sym} 2000 30 0 0 {name=l39 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 300 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1800 270 0 0 {name=l40 lab=DC}
-C {lab_pin.sym} 1800 330 0 0 {name=l41 lab=VSS}
-T {Cs bottom plate and feed} 1840 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 300 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2000 270 0 0 {name=l42 lab=DD}
-C {lab_pin.sym} 2000 330 0 0 {name=l43 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 0 0 0 {name=CW5 model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} 2300 -30 0 0 {name=l44 lab=A1}
-C {lab_pin.sym} 2300 30 0 0 {name=l45 lab=VSS}
-T {top plate via stack and the run to the stage devices} 2340 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2500 0 0 0 {name=CW6 model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} 2500 -30 0 0 {name=l46 lab=B1}
-C {lab_pin.sym} 2500 30 0 0 {name=l47 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 300 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2300 270 0 0 {name=l48 lab=CA1}
-C {lab_pin.sym} 2300 330 0 0 {name=l49 lab=VSS}
-T {auxiliary node wiring and Cs top plate} 2340 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2500 300 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2500 270 0 0 {name=l50 lab=CB1}
-C {lab_pin.sym} 2500 330 0 0 {name=l51 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 600 0 0 {name=CW9 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 2300 570 0 0 {name=l52 lab=S1}
-C {lab_pin.sym} 2300 630 0 0 {name=l53 lab=VSS}
-T {pmos nwell to substrate and the run to the next stage} 2340 580 0 0 0.2 0.2 {}
+T {isolated pwell of both nmos, 10.8u x 6.25u inside its ring; ring on the stage input, not the output: a receiving node dips below the pwell after each main fall, and a ring on the output would collect that vertical npn current from the stage output} 1500 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MNA2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l54 lab=A2}
 C {lab_pin.sym} 20 1430 0 1 {name=l55 lab=S1}
@@ -141,36 +105,6 @@ C {lab_pin.sym} 900 1730 0 0 {name=l83 lab=DD}
 C {sg13g2_pr/cap_cmim.sym} 1200 1700 0 0 {name=CSB2 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1670 0 0 {name=l84 lab=CB2}
 C {lab_pin.sym} 1200 1730 0 0 {name=l85 lab=DC}
-C {sg13g2_pr/cap_cpara.sym} 1500 1500 0 0 {name=CR2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1500 1470 0 0 {name=l86 lab=S1}
-C {lab_pin.sym} 1500 1530 0 0 {name=l87 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 1400 0 0 {name=CW10 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1800 1370 0 0 {name=l89 lab=DB}
-C {lab_pin.sym} 1800 1430 0 0 {name=l90 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 1400 0 0 {name=CW11 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2000 1370 0 0 {name=l91 lab=DA}
-C {lab_pin.sym} 2000 1430 0 0 {name=l92 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 1700 0 0 {name=CW12 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1800 1670 0 0 {name=l93 lab=DD}
-C {lab_pin.sym} 1800 1730 0 0 {name=l94 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 1700 0 0 {name=CW13 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2000 1670 0 0 {name=l95 lab=DC}
-C {lab_pin.sym} 2000 1730 0 0 {name=l96 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 1400 0 0 {name=CW14 model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} 2300 1370 0 0 {name=l97 lab=A2}
-C {lab_pin.sym} 2300 1430 0 0 {name=l98 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2500 1400 0 0 {name=CW15 model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} 2500 1370 0 0 {name=l99 lab=B2}
-C {lab_pin.sym} 2500 1430 0 0 {name=l100 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 1700 0 0 {name=CW16 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2300 1670 0 0 {name=l101 lab=CA2}
-C {lab_pin.sym} 2300 1730 0 0 {name=l102 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2500 1700 0 0 {name=CW17 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2500 1670 0 0 {name=l103 lab=CB2}
-C {lab_pin.sym} 2500 1730 0 0 {name=l104 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 2000 0 0 {name=CW18 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 2300 1970 0 0 {name=l105 lab=S2}
-C {lab_pin.sym} 2300 2030 0 0 {name=l106 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=MNA3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2770 0 1 {name=l107 lab=A3}
 C {lab_pin.sym} 20 2830 0 1 {name=l108 lab=S2}
@@ -213,36 +147,6 @@ C {lab_pin.sym} 900 3130 0 0 {name=l136 lab=DC}
 C {sg13g2_pr/cap_cmim.sym} 1200 3100 0 0 {name=CSB3 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 3070 0 0 {name=l137 lab=CB3}
 C {lab_pin.sym} 1200 3130 0 0 {name=l138 lab=DD}
-C {sg13g2_pr/cap_cpara.sym} 1500 2900 0 0 {name=CR3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1500 2870 0 0 {name=l139 lab=S2}
-C {lab_pin.sym} 1500 2930 0 0 {name=l140 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 2800 0 0 {name=CW19 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1800 2770 0 0 {name=l142 lab=DA}
-C {lab_pin.sym} 1800 2830 0 0 {name=l143 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 2800 0 0 {name=CW20 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2000 2770 0 0 {name=l144 lab=DB}
-C {lab_pin.sym} 2000 2830 0 0 {name=l145 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 3100 0 0 {name=CW21 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1800 3070 0 0 {name=l146 lab=DC}
-C {lab_pin.sym} 1800 3130 0 0 {name=l147 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 3100 0 0 {name=CW22 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2000 3070 0 0 {name=l148 lab=DD}
-C {lab_pin.sym} 2000 3130 0 0 {name=l149 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 2800 0 0 {name=CW23 model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} 2300 2770 0 0 {name=l150 lab=A3}
-C {lab_pin.sym} 2300 2830 0 0 {name=l151 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2500 2800 0 0 {name=CW24 model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} 2500 2770 0 0 {name=l152 lab=B3}
-C {lab_pin.sym} 2500 2830 0 0 {name=l153 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 3100 0 0 {name=CW25 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2300 3070 0 0 {name=l154 lab=CA3}
-C {lab_pin.sym} 2300 3130 0 0 {name=l155 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2500 3100 0 0 {name=CW26 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2500 3070 0 0 {name=l156 lab=CB3}
-C {lab_pin.sym} 2500 3130 0 0 {name=l157 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 3400 0 0 {name=CW27 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 2300 3370 0 0 {name=l158 lab=S3}
-C {lab_pin.sym} 2300 3430 0 0 {name=l159 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4200 0 0 {name=MNA4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4170 0 1 {name=l160 lab=A4}
 C {lab_pin.sym} 20 4230 0 1 {name=l161 lab=S3}
@@ -285,36 +189,6 @@ C {lab_pin.sym} 900 4530 0 0 {name=l189 lab=DD}
 C {sg13g2_pr/cap_cmim.sym} 1200 4500 0 0 {name=CSB4 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 4470 0 0 {name=l190 lab=CB4}
 C {lab_pin.sym} 1200 4530 0 0 {name=l191 lab=DC}
-C {sg13g2_pr/cap_cpara.sym} 1500 4300 0 0 {name=CR4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1500 4270 0 0 {name=l192 lab=S3}
-C {lab_pin.sym} 1500 4330 0 0 {name=l193 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 4200 0 0 {name=CW28 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1800 4170 0 0 {name=l195 lab=DB}
-C {lab_pin.sym} 1800 4230 0 0 {name=l196 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 4200 0 0 {name=CW29 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2000 4170 0 0 {name=l197 lab=DA}
-C {lab_pin.sym} 2000 4230 0 0 {name=l198 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 4500 0 0 {name=CW30 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1800 4470 0 0 {name=l199 lab=DD}
-C {lab_pin.sym} 1800 4530 0 0 {name=l200 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 4500 0 0 {name=CW31 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2000 4470 0 0 {name=l201 lab=DC}
-C {lab_pin.sym} 2000 4530 0 0 {name=l202 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 4200 0 0 {name=CW32 model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} 2300 4170 0 0 {name=l203 lab=A4}
-C {lab_pin.sym} 2300 4230 0 0 {name=l204 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2500 4200 0 0 {name=CW33 model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} 2500 4170 0 0 {name=l205 lab=B4}
-C {lab_pin.sym} 2500 4230 0 0 {name=l206 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 4500 0 0 {name=CW34 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2300 4470 0 0 {name=l207 lab=CA4}
-C {lab_pin.sym} 2300 4530 0 0 {name=l208 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2500 4500 0 0 {name=CW35 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2500 4470 0 0 {name=l209 lab=CB4}
-C {lab_pin.sym} 2500 4530 0 0 {name=l210 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 4800 0 0 {name=CW36 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 2300 4770 0 0 {name=l211 lab=S4}
-C {lab_pin.sym} 2300 4830 0 0 {name=l212 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 5600 0 0 {name=MNA5 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 5570 0 1 {name=l213 lab=A5}
 C {lab_pin.sym} 20 5630 0 1 {name=l214 lab=S4}
@@ -357,36 +231,6 @@ C {lab_pin.sym} 900 5930 0 0 {name=l242 lab=DC}
 C {sg13g2_pr/cap_cmim.sym} 1200 5900 0 0 {name=CSB5 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 5870 0 0 {name=l243 lab=CB5}
 C {lab_pin.sym} 1200 5930 0 0 {name=l244 lab=DD}
-C {sg13g2_pr/cap_cpara.sym} 1500 5700 0 0 {name=CR5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1500 5670 0 0 {name=l245 lab=S4}
-C {lab_pin.sym} 1500 5730 0 0 {name=l246 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 5600 0 0 {name=CW37 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1800 5570 0 0 {name=l248 lab=DA}
-C {lab_pin.sym} 1800 5630 0 0 {name=l249 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 5600 0 0 {name=CW38 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2000 5570 0 0 {name=l250 lab=DB}
-C {lab_pin.sym} 2000 5630 0 0 {name=l251 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 5900 0 0 {name=CW39 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1800 5870 0 0 {name=l252 lab=DC}
-C {lab_pin.sym} 1800 5930 0 0 {name=l253 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 5900 0 0 {name=CW40 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2000 5870 0 0 {name=l254 lab=DD}
-C {lab_pin.sym} 2000 5930 0 0 {name=l255 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 5600 0 0 {name=CW41 model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} 2300 5570 0 0 {name=l256 lab=A5}
-C {lab_pin.sym} 2300 5630 0 0 {name=l257 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2500 5600 0 0 {name=CW42 model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} 2500 5570 0 0 {name=l258 lab=B5}
-C {lab_pin.sym} 2500 5630 0 0 {name=l259 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 5900 0 0 {name=CW43 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2300 5870 0 0 {name=l260 lab=CA5}
-C {lab_pin.sym} 2300 5930 0 0 {name=l261 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2500 5900 0 0 {name=CW44 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2500 5870 0 0 {name=l262 lab=CB5}
-C {lab_pin.sym} 2500 5930 0 0 {name=l263 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 6200 0 0 {name=CW45 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 2300 6170 0 0 {name=l264 lab=VOUT}
-C {lab_pin.sym} 2300 6230 0 0 {name=l265 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MCXA1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l901 lab=CA1}
 C {lab_pin.sym} 20 870 0 1 {name=l902 lab=S1}

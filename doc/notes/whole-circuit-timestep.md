@@ -44,3 +44,38 @@ Each whole-circuit figure was compared at the project's options (method=gear rel
 The tighter runs were started for the rise bench at tt, slow and fast and the stress bench at tt. None gave a figure. The rise bench at slow failed its operating point at these tolerances, and the other three had not finished after the sign-off tool's 60 minute limit (about three times the CPU time at the project's options). The comparison is therefore not made yet and stands on the pending list.
 
 In the sign-off run of commit d138a82 the rise bench at tt stopped at 2.808 us, once more as the first delay's output switched, while the rise at slow and fast, the stress bench at every corner and every other whole-circuit bench ran to their ends. A copy of that rise deck at tt with gmin = 1e-10 ran to its end (4.013 V, rise 4.77 us, against 4.013 V and 5.37 us for the hand-run rise at tt with cshunt = 1e-17 before the last core change), but the same option stopped the rise at slow at 8.85 us. No option tried so far carries every bench, so the project options stay as they are, and the rise at tt is listed as not measured in that run.
+
+## The stop of the rise at tt, examined
+
+The rise deck of the sign-off run at tt, run by hand with every node saved, stopped at the same instant (2.80767 us, trouble node vdd), so the stop is repeatable for one netlist and one set of options. The time step had been cut by the truncation error from 0.25 ns to 0.16 and 0.11 ns on the edge of C1R, and the next point failed to converge at every step down to 3e-22 s. The last accepted point showed every logic state legal: FIRE high, GA low, GB high, the comparator latch resolved and STROBE about to fall as SX rose. C1R and C1 were rising at 1.8 V/ns, while C1B and MWIN0, driven only through the level shifter's weak PMOS and the pass-gate XOR, sat 40 and 22 mV above VDD. No device showed a negative or undefined capacitance at that point (ngspice `show` of every MOS).
+
+The same deck with the KLU solver stopped at 2.60767 us, exactly two clock periods earlier and at the same point of the same edge. A relative pivot threshold of 1e-2, a cshunt of 1e-15 and, oddly, `set ngdebug` each carried the deck past 2.81 us. The stop is therefore one event, the first delay output rising through the level shifter into the pass-gate XOR, whose Newton iteration fails now and then. Which instance of that event fails depends on the solver's path.
+
+The phase generator had estimated wire loads on 15 of its 133 nets, and the comparator lacked them on nine nets, among them the stack and latch nodes found outside the rails at earlier stops. Every net now carries one (1 fF a local net, 0.5 fF a stack node, 5 fF a net that leaves the block). The turn-off interval moved from 2.76 to 4.10 ns to 2.99 to 4.49 ns (timing bench, tt, slow and fast), and every timing row is still met.
+
+With those wire loads the rise bench (now 13 us) ran to its end at tt, slow and fast, on the schematic core: 4.014, 4.000 and 4.013 V at the end, rise 4.77, 5.42 and 4.57 us, lowest VRAIL 0.951, 0.939 and 0.961 V, and no time with both main phases high. Each took about 1570 s of CPU with seven other simulations on the eight cores.
+
+## Tolerance study at tighter options
+
+sweeps/tolerance.toml runs the whole-circuit benches with every tolerance ten times tighter than the project's (reltol 1e-5, abstol 1e-10, vntol 1e-6, the same cshunt and rshunt), `make tolerance` runs them all. The table compares the figures of the same netlist (schematic core with the wire loads above) at both sets of options. A difference counts as a fault when it passes a tenth of the row's margin.
+
+| bench, corner | figure | project options | tighter | tenth of the margin |
+|---|---|---|---|---|
+| rise, tt | vout_end_v | 4.0143 V | 4.0141 V | 14.6 mV |
+| rise, tt | rise_us | 4.7696 us | 4.7696 us | 0.72 us |
+| rise, tt | vrail_min_v | 0.9513 V | 0.9513 V | no row |
+| rise, fast | vout_end_v | 4.0126 V | 4.0126 V | 14.7 mV |
+| rise, fast | rise_us | 4.5653 us | 4.5653 us | 0.74 us |
+| rise, fast | vrail_min_v | 0.9612 V | 0.9612 V | no row |
+| regulation, tt (extracted core) | vout_avg_v | 4.0130 V | 4.0130 V | 14.7 mV |
+| regulation, tt (extracted core) | ripple_mv | 57.995 mV | 58.007 mV | 9.2 mV |
+| regulation, tt (extracted core) | idd_ua | 115.56 uA | 115.54 uA | 8.4 uA |
+| regulation, tt (extracted core) | idiv_ua | 0.57138 uA | 0.57127 uA | 0.043 uA |
+| regulation, tt at 1.0 V (extracted core) | vout_avg_v | 4.0116 V | 4.0116 V | 14.8 mV |
+| unloaded, tt at 1.08 V (extracted core) | vout_v | 5.6080 V | 5.6081 V | 0.111 V |
+
+The tighter rise at tt took 3127 s of CPU, twice the project's. At slow the tighter options failed the operating point before the first time step: gmin stepping and source stepping both failed and every node ended in NaN, with vdd named as the trouble node, the same signature as the stops in transient. The slow corner therefore has no tighter figure, and the regulation and unloaded benches at tt are the only others compared so far (both sets on the circuit of commit d494af7, with the extracted core). No compared figure moved by more than 0.2% of its row's margin, far below the tenth that would count as a fault. The stress bench and the slow and fast corners of regulation and unloaded have not been run at the tighter options. The tolerance study stays on the pending list for them.
+
+## With the sequencer
+
+The rise and stress benches at tt now drive EN and DIS through the co-simulated sequencer, with xtrtol at 7 (design note: Co-simulation and the time-step control). With `signoff sim` the rise at tt (commit 2b5219e) and the stress sequence at tt and 1.32 V (commit 5a28de9) both ran to their ends, and the phase generator's first delay output switched without a stop. Only these two runs were made, so they do not show that the stop is gone.
