@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each entry is a case that was worked through the plan against the requirements before design work and failed, with the fix taken and the test or run that covers it. Entries R1 to R10 were found before any circuit existed. Entries S1 to S3 were found later by reading the plan, and were then run on the circuit where a block existed. Entry C1 is a change of the architecture made during design, reviewed in the same form. Entries R11 to R19 were found in the first whole circuit, with the runs named in each, and entry C2 is a change of the pump core made while they were fixed.
+Each entry is a case that was worked through the plan against the requirements before design work and failed, with the fix taken and the test or run that covers it. Entries R1 to R10 were found before any circuit existed. Entries S1 to S3 were found later by reading the plan, and were then run on the circuit where a block existed. Entry C1 is a change of the architecture made during design, reviewed in the same form. Entries R11 to R19 were found in the first whole circuit, with the runs named in each, and entry C2 is a change of the pump core made while they were fixed. Entries C3 to C5 were found once the wire loads, the drawn core and the sequencer were in the whole circuit.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ Each entry is a case that was worked through the plan against the requirements b
      - DIS with EN high, or EN after a partial discharge, fires every slot into the stack and overstresses the core.
      - serious
      - DIS blocks firing in the phase generator, the stack's bottom device turns on only once the generator is idle, and EN is ignored while DIS is high.
-     - stress bench sequence with DIS during an open slot and a re-enable request during discharge
+     - stress bench sequence with DIS during an open slot and a re-enable request during discharge; sequencer bench (DIS over a held enable, a short discharge request with an enable waiting)
    * - R6
      - EN falling mid-slot removes the bias under the delay cells and leaves main high and auxiliary low on leaking nodes at 85 C.
      - moderate
@@ -65,8 +65,8 @@ Each entry is a case that was worked through the plan against the requirements b
    * - S1
      - After a discharge FIRE is held low by the SR latch, and FB starts above VREF after re-enable, so logic that raises READY on "enabled and FIRE low" would report regulation with VOUT near 0 V.
      - serious
-     - READY is set only after FIRE has gone high and then low since the enable, with DIS low and the bias settled. The sequencer is not built yet.
-     - sequencer bench (pending), restart after discharge with FIRE starting low
+     - READY is set only after FIRE has gone high and then low since the enable, with DIS low and the bias settled (lunboost_seq). The FIRE history is cleared whenever EN is low, and a discharge holds DIS for its whole interval before EN may return.
+     - sequencer bench in Icarus on the RTL and the synthesised netlist (FIRE low alone, a stale FIRE low after a discharge, a toggling comparator during bias start), and its planted fault ready_on_fire_low
    * - S2
      - An unloaded bench preset to 5.5 V reports the preset when the pump delivers nothing, because leakage moves 20 pF very slowly.
      - moderate
@@ -125,10 +125,25 @@ Each entry is a case that was worked through the plan against the requirements b
    * - R19
      - Solver tolerances moved a figure, and whole-circuit runs stopped with "timestep too small".
      - serious
-     - Each stop fell on the switching of the first delay of the phase generator, with every logic state legal, and the same deck ran past it with any small change of the solver options. The root cause in the solver was not found. See the design note on the whole-circuit time step for the options and the comparison at tighter ones.
-     - tolerance study in the design note; every whole-circuit bench at every corner in the sign-off run
+     - Each stop fell on one event, the first delay output of the phase generator rising through its level shifter into the pass-gate XOR, with every logic state legal. The same deck stopped at the same point of an earlier clock period with another linear solver, and ran past it with any small change of the options. The operating point that fails at tighter options at slow ends in NaN on every node with the same trouble node, which points at a device evaluation rather than at the circuit. Every net of the phase generator and the comparator now carries an estimated wire load. The root cause in the solver was not found. See the design note on the whole-circuit time step for the runs and the comparison at tighter options.
+     - rise at tt, slow and fast and stress at tt, slow and fast run to their ends (design note); tolerance study in the design note (tt and fast agree, slow fails its operating point at the tighter options); every whole-circuit bench at every corner in the sign-off run
    * - C2
      - Found while fixing R14: the auxiliary node of a branch can be left below its stage output after the auxiliary return, because the main PMOS gate is pulled down by its channel as the giving node falls. Its main PMOS then holds the pumped node at the stage output, so mc, which waits for the pumped node to fall below the stage output, never acts, and each kick adds 0.8 V (stress bench at tt and 1.32 V: 3.20 V).
      - serious
      - A second small PMOS on each auxiliary node, from the stage output with its gate on the other branch's auxiliary node, returns it to the stage output in every slot of the other branch, whatever the state of the pumped node.
      - stress bench at every corner (vmax_aux_v, vmax_pmos_v)
+   * - C3
+     - Power-up with the enable request already high: IDLE never rises, so nothing clears READY and the slot flip-flops. After the wire loads were added, READY came up high with both slot flip-flops selected, and DA and DB rose together to 0.56 V for 15.8 ns during the supply ramp (stress bench at tt and 1.32 V).
+     - moderate
+     - Two 2 x 2 um cap_cmim preset the READY latch on the ramp (READYN to VDD, READY to VSS), so GA and GB start cleared until the first slot.
+     - stress bench at every corner (both_high_ns); the power-up segment of the stress deck at tt, slow and fast (design note: Stress bench, both main phases high during the supply ramp)
+   * - C4
+     - Pump EN taken from a flip-flop of the sequencer falls only just after a CLK edge, so the cases of EN falling 10, 25 and 45 ns into a fired slot cannot be reached through the sequencer, and a disable waits for the synchroniser.
+     - moderate
+     - EN and READY are each the AND of a flip-flop and the enable request, and DIS the OR of a flip-flop and the discharge request, so a stop acts at once. A request must hold its level for three CLK periods.
+     - sequencer bench (checks 1 ns after every request change); stress bench through the co-simulated sequencer
+   * - C5
+     - In the drawn core, the pumped nodes float and load a main driver with about 0.3 pF, against the 12.6 pF lumped load of the timing bench. With 1 ns input edges the main edge at DA was 0.1 to 0.2 ns in the core bench.
+     - moderate
+     - None yet. The core bench drives its phases through 3 ns ramps, and the whole circuit's edges with the drawn core have not been measured.
+     - open, listed as core_driver_edges

@@ -14,29 +14,35 @@ Lunboost is a regulated 4.0 V program-voltage charge pump for embedded NVM on IH
 
 ## Results
 
-Figures from the sign-off run of commit d138a82 (`.ci/run` on a clean clone, 2026-12-24, schematic netlists with estimated wire loads; no figure comes from an extracted layout or from the model yet). Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), at the supply named where a row sets its own.
+Figures from the sign-off run of commit 9b2ff0b (`.ci/run` on a clean clone with an empty HOME, 2026-12-24, 61 minutes on 8 cores). The pump core is the netlist extracted from its layout (capacitance only), every other block is its schematic with estimated wire loads, and the rise and stress benches drive EN and DIS through the co-simulated sequencer. No figure comes from the model yet. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), at the supply named where a row sets its own.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| output at the end of the rise bench (function, function_tt) | 3.84 to 4.16 V | stopped | 4.007 V | 4.009 V | met at slow and fast, pending at tt |
-| rise time to 3.84 V | at most 12 us | stopped | 5.38 us | 4.52 us | met at slow and fast, pending at tt |
-| average output in regulation | 3.84 to 4.16 V | 4.014 V | 4.012 V | 4.012 V | met |
-| ripple | at most 150 mV | 57.0 mV | 55.8 mV | 55.7 mV | met |
-| supply current in regulation | at most 200 uA | 114.0 uA | | | met |
-| divider current in regulation | at most 1 uA | 0.572 uA | 0.417 uA | 0.877 uA | met |
-| unloaded output at 1.08 V (schematic core) | at least 4.5 V | 5.62 V | 5.65 V | 5.54 V | met on the schematic, extracted core pending |
-| stress at 1.32 V (schematic core) | at most 1.45 V | 1.389 V | 1.362 V | 1.357 V | met on the schematic, extracted core pending |
-| output sigma, 30 samples at 1.08 V | at most 40 mV | 10.6 mV | | | met |
-| regulation at a 1.0 V supply (stretch) | 3.84 to 4.16 V | | 4.014 V | | met |
+| output at the end of the rise bench (function, function_tt) | 3.84 to 4.16 V | 4.012 V | 4.001 V | 4.010 V | met |
+| rise time to 3.84 V | at most 12 us | 4.77 us | 5.42 us | 4.56 us | met |
+| average output in regulation | 3.84 to 4.16 V | 4.013 V | 4.012 V | 4.011 V | met |
+| ripple | at most 150 mV | 58.0 mV | 56.0 mV | 55.7 mV | met |
+| supply current in regulation, pump without the sequencer | at most 200 uA | 115.6 uA | | | met |
+| divider current in regulation | at most 1 uA | 0.571 uA | 0.417 uA | 0.877 uA | met |
+| unloaded output at 1.08 V, extracted core | at least 4.5 V | 5.61 V | 5.62 V | 5.53 V | met |
+| stress at 1.32 V, extracted core and schematic stack | at most 1.45 V | 1.389 V | 1.373 V | 1.357 V | met |
+| output sigma, 30 samples at 1.08 V | at most 40 mV | 10.3 mV | | | met |
+| regulation at a 1.0 V supply (stretch) | 3.84 to 4.16 V | | 4.013 V | | met |
 | bias start-up, current against preset | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | met |
 | rail loop phase margin | at least 45 deg | 56.3 deg | 71.2 deg | 54.5 deg | met |
 | discharge, VOUT 20 us after DISCHG | at most 0.2 V | 6.7 mV | 49.6 mV | 9.4 mV | met |
-| turn-off interval | 1.5 to 6 ns | 3.17 to 3.41 ns | 3.83 to 4.10 ns | 2.76 to 3.03 ns | met |
-| auxiliary fall after the main mid-point | at least 0 ns | 1.40 ns | 1.92 ns | 1.01 ns | met |
+| turn-off interval | 1.5 to 6 ns | 3.49 to 3.71 ns | 4.26 to 4.49 ns | 2.99 to 3.27 ns | met |
+| auxiliary fall after the main mid-point | at least 0 ns | 1.59 ns | 2.19 ns | 1.13 ns | met |
 | main and auxiliary edges, 10 to 90% | 2 to 4 ns | 2.65 to 3.17 ns | 3.22 to 3.84 ns | 2.06 to 2.61 ns | met |
-| both main phases high (unloaded, stress) | 0 ns | 0 | 0 | 0 | met |
+| both main phases high (rise, unloaded, stress) | 0 ns | 0 | 0 | 0 | met |
+| sequencer bench and reset test failures | 0 | 0 | | | met |
+| sequencer setup and hold slack, slow and fast libraries, 5% derate | at least 0 ns | 59.16 ns, 0.105 ns | | | met |
+| sequencer routing and antenna violations | 0 | 0 | | | met |
+| model rise time against the transistors | at most 15% | | | | pending, the model is not in the project yet |
 
-"Stopped" means that ngspice ended the rise bench at tt with "timestep too small" at 2.81 us (design note: Whole-circuit runs stopped with "timestep too small"). In the stress bench the largest pair is the stage-5 NMOS at tt (1.389 V), and the well junctions of the core reach 0.90 to 1.02 V forward in the power-up and rise (vfwd_v), a figure that the stage bench with the kit's isolation box quantifies (design note: Pump core: well junctions). The 30 mismatch samples give a comparator offset sigma of 2.0 mV and a divider ratio sigma of 0.15% (1530 ppm). The crossings of the ranges are recorded in the design note on crossings. Every row that is not met stands in signoff/pending with its reason, so the run ends in SIGNOFF OPEN, not SIGNOFF PASS.
+The run ended in SIGNOFF FAIL only because five rows were still on the pending list while met (the rise rows and branch_exclusive_stress); they have been taken off, so the same run now ends in SIGNOFF OPEN, not SIGNOFF PASS, with the model row and the project items of signoff/pending open. The same commit's `signoff run signoff/cp_core.toml` ended in SIGNOFF PASS: no violation of the kit's DRC deck, an LVS match, the planted layout fault caught, and the extracted core alone gave the unloaded output of 5.67, 5.73 and 5.58 V at tt, slow and fast (document: Pump core layout). Both planted circuit and logic faults were caught.
+
+In the stress bench the largest pair is a stage-5 NMOS at tt (1.389 V), a main NMOS at slow and the discharge stack at fast. The well junctions of the core reach 0.90 to 1.02 V forward in the power-up and rise (vfwd_v), a figure that the stage bench with the kit's isolation box quantifies (design note: Pump core: well junctions). The 30 mismatch samples give a comparator offset sigma of 1.95 mV and a divider ratio sigma of 0.16% (1557 ppm). The routed sequencer adds about 19.8 uA (flow bench, OpenSTA's default activity), which no ngspice run includes, so the IP draws about 135 uA in regulation. The crossings of the ranges are recorded in the design note on crossings, and the solver tolerance study in the design note on the whole-circuit time step.
 
 ## Blocks
 
@@ -46,14 +52,17 @@ Figures from the sign-off run of commit d138a82 (`.ci/run` on a clean clone, 202
 | bias reference | cp_bias | schematic/cp_bias.sch |
 | driver rail | cp_rail | schematic/cp_rail.sch |
 | main and auxiliary clock drivers | cp_driver, cp_driver_aux | schematic/cp_driver.sch, schematic/cp_driver_aux.sch |
-| pump core | cp_core | schematic/cp_core.sch |
+| pump core | cp_core | schematic/cp_core.sch, drawn by layout/cp_core.tcl |
 | divider | cp_divider | schematic/cp_divider.sch |
 | comparator | cp_comparator | schematic/cp_comparator.sch |
 | discharge stack | cp_discharge | schematic/cp_discharge.sch |
 | pump (phase generator, rail, drivers, core) | cp_pump | spice/cp_pump.spice |
 | analog top level | lunboost_analog | spice/lunboost_analog.spice |
+| enable, ready and discharge sequencer | lunboost_seq | rtl/lunboost_seq.sv (SystemVerilog), spice/lunboost_seq_cosim.spice for ngspice |
 
 `make` builds every netlist from the xschem sheets into build/xschem/.
+
+The sequencer and its use in ngspice are described in the Sequencer document, and the IP as a whole in the Datasheet document.
 
 ## Ports
 
@@ -70,33 +79,38 @@ Figures from the sign-off run of commit d138a82 (`.ci/run` on a clean clone, 202
 
 ## Running
 
-On a machine with the tools below, `make tt` builds the netlists and runs the whole pump from enable at the typical corner, printing its figures. `make test` builds everything, runs the measurement tests and then the whole sign-off, and is what CI runs (`.ci/run`). `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (slow process at 1.32 V and 85 C, fast process at 1.08 V and -20 C, and each process corner with the other extreme of the passives), which sweeps/crossings.toml defines, and leaves its logs in build/crossings/. It is not part of CI.
+On a machine with the tools below, `make tt` builds the netlists and the sequencer's co-simulation image and runs the whole pump from enable at the typical corner, printing its figures. `make test` builds everything, the drawn core and the co-simulation image of the sequencer included, runs the measurement tests and then the whole sign-off, and is what CI runs (`.ci/run`). `make layout` draws the pump core in Magic (build/layout/cp_core.mag and cp_core.gds), `make plot` renders it to doc/img/cp_core_layout.png, and `make rule-check` measures the latch-up tie distance and the wide-line spacing on its GDS with the project's own script (layout/rule_check.py). `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (slow process at 1.32 V and 85 C, fast process at 1.08 V and -20 C, and each process corner with the other extreme of the passives), which sweeps/crossings.toml defines, and leaves its logs in build/crossings/. `make tolerance` runs the whole-circuit benches at ten times tighter solver tolerances (sweeps/tolerance.toml). Neither is part of CI.
+
+`make plots` runs the rise, regulation and stress benches with `signoff sim` and writes the datasheet's plots to doc/img/ with doc/plots.py, which needs matplotlib besides numpy. Each bench's run, commit and command are kept in build/plots/, and `make plots-regulation` (or plots-rise, plots-stress) redoes one of them.
+
+`make sequencer` runs the sequencer's Icarus bench and reset test on the RTL and on its synthesised netlist. `make flow` takes the sequencer through the stock OpenROAD flow in build/flow and prints its slack, violation and power figures. `make cosim` builds the Icarus image that the d_cosim subcircuit of the sequencer loads, and `make cosim-demo` runs the demonstration deck benches/seq_cosim.sp with it.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the design machines, besides ngspice, xschem and the IHP SG13G2 PDK under PDK_ROOT (Magic, netgen and KLayout follow with the drawn core). `signoff run signoff/lunboost.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits in signoff/lunboost.limits.toml and to the project's own rows in signoff/lunboost.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met or not built yet stands in signoff/pending, one row each with its reason, and CI prints that list.
+The project needs `signoff`, the sign-off tool installed on the design machines, besides ngspice, xschem, Magic, netgen, KLayout's Python module (PYTHON_EXE) and the IHP SG13G2 PDK under PDK_ROOT. The sequencer needs Icarus Verilog with ngspice's ivlng library, Yosys, and the OpenROAD flow scripts under FLOW_HOME. `signoff run signoff/cp_core.toml` judges the drawn core: the kit's DRC deck, LVS against schematic/cp_core.sch, extraction, and the core's own unloaded row on the extracted netlist. `signoff run signoff/lunboost.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits in signoff/lunboost.limits.toml and to the project's own rows in signoff/lunboost.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met or not built yet stands in signoff/pending, one row each with its reason, and CI prints that list.
 
-Every simulation runs with the ngspice options method=gear, reltol=1e-4, cshunt=1e-16, rshunt=1e12, abstol=1e-9 and vntol=1e-5, and every whole-circuit bench with a 0.25 ns maximum step. Without them the whole-circuit runs stop with "timestep too small". The design note on those stops compares the whole-circuit figures with runs at tighter tolerances (design note: Whole-circuit runs stopped with "timestep too small").
+Every simulation runs with the ngspice options method=gear, reltol=1e-4, cshunt=1e-16, rshunt=1e12, abstol=1e-9 and vntol=1e-5, and every whole-circuit bench with a 0.25 ns maximum step. Without them the whole-circuit runs stop with "timestep too small". The design note on those stops compares the whole-circuit figures with runs at tighter tolerances (design note: Whole-circuit runs stopped with "timestep too small"). The rise and stress benches, which hold the sequencer as an XSPICE instance, set xtrtol to 7 so that ngspice keeps the default trtol of the other benches (design note: Co-simulation and the time-step control).
 
 ## Benches
 
-CPU time per run of each bench, from ngspice's total analysis time in the sign-off run of commit d138a82. Other simulations shared the 8 cores during that run, so the times are high by up to about a half.
+CPU time per run of each bench, from ngspice's total analysis time in the sign-off run of commit 9b2ff0b. Other simulations shared the 8 cores during that run, so the times are high by up to about a half.
 
 | bench | runs | CPU time per run | prints |
 |---|---|---|---|
-| rise | tt, slow, fast | 2322 to 2380 s (tt stopped at 561 s) | rise_us, vout_end_v, vrail_min_v, both_high_ns |
-| regulation | tt, slow, fast, slow at 1.0 V | 629 to 858 s | vout_avg_v, ripple_mv, idd_ua, idiv_ua |
-| unloaded | tt, slow, fast at 1.08 V | 781 to 1026 s | vout_v, vout_rise_v, drift_mv, both_high_ns |
-| stress | tt, slow, fast at 1.32 V | 2147 to 2284 s | vmax_v, peaks per group and stage, vfwd per stage, both_high_ns |
+| rise | tt, slow, fast | 1907 to 2028 s | rise_us, ready_us, vout_end_v, vrail_min_v, both_high_ns |
+| regulation | tt, slow, fast, slow at 1.0 V | 544 to 738 s | vout_avg_v, ripple_mv, idd_ua, idiv_ua |
+| unloaded | tt, slow, fast at 1.08 V | 751 to 880 s | vout_v, vout_rise_v, drift_mv, both_high_ns |
+| stress | tt, slow, fast at 1.32 V | 2503 to 2637 s | vmax_v, peaks per group and stage, vfwd per stage, both_high_ns, drop_phase_v, dis_phase_v, en_discharge_max_v |
 | mismatch | 30 samples at tt, 1.08 V | about 25 s | vout_shift_mv, offset_mv, ratio_error_ppm |
-| timing | tt, slow, fast | 237 to 249 s | turn-off, overlap, edges, strobe to sample, delay bias loop |
-| rail | tt, slow, fast | 78 to 89 s | phase_margin_deg, iq_ua, offset_mv, vrail_min_v, vrail_idle_v |
-| discharge | tt, slow, fast | 2 to 3 s | vout_final_v, t_discharge_us, vmax_stack_v, idiv_ua |
-| startup | tt, slow, fast | 2 to 3 s | ibias_ratio |
+| timing | tt, slow, fast | 173 to 189 s | turn-off, overlap, edges, strobe to sample, delay bias loop |
+| rail | tt, slow, fast | 65 to 76 s | phase_margin_deg, iq_ua, offset_mv, vrail_min_v, vrail_idle_v |
+| discharge | tt, slow, fast | 2 s | vout_final_v, t_discharge_us, vmax_stack_v, idiv_ua |
+| startup | tt, slow, fast | 2 s | ibias_ratio |
+| core_unloaded (signoff/cp_core.toml) | tt, slow, fast at 1.08 V | 47 to 51 s (run of a3c27d3) | vout_v, vout_rise_v, drift_mv, edges, turn-off, overlap |
 | stage | none in CI (no row) | about 6 s | kick_ratio, well_forward_v, junction_loss_pct, stage_vmax_v |
 | comparator | none in CI (no row) | | resolve time, offset |
 
-The spec group of that run took 3075 s of wall time on 8 cores, over the 30 minute aim.
+The spec group of that run took 3384 s of wall time on 8 cores and the whole of `.ci/run` 61 minutes, over the 30 minute aim. The rise and stress benches drive the pump's EN and DIS through the sequencer, whose synthesised netlist runs in Icarus through d_cosim, with FIRE and IDLE fed back to it (Sequencer document, Whole-circuit use).
 
 ## Design notes
 
