@@ -33,6 +33,7 @@ xdividercopy dividertop copyt3 copyt2 copyfb 0 cp_divider
 .control
 set num_threads=1
 save v(vout) v(fire) v(idle) i(vsupply) i(vdivider) v(xdut.fb)
++ v(xdut.xpump.vrail) v(xdut.xpump.da) v(xdut.xpump.db) v(xdut.xpump.dc) v(xdut.xpump.dd)
 tran 0.25n 5u
 write regulation.raw v(vout)
 meas tran vout_avg_v avg v(vout) from=2u to=5u
@@ -44,6 +45,46 @@ let ripple_mv = (vout_max_v - vout_min_v)*1e3
 let idd_ua = -supply_avg*1e6
 let idiv_ua = divider_avg*1e6
 print vout_avg_v ripple_mv idd_ua idiv_ua vout_min_v vout_max_v
+
+* phase edges at the core, 10 to 90% of the rail, the first three of each kind after 2 us
+* each edge is found from its mid-point, because the phases carry glitches through 10 and 90%
+meas tran rail_v avg v(xdut.xpump.vrail) from=2u to=5u
+let low = 0.1*rail_v
+let mid = 0.5*rail_v
+let high = 0.9*rail_v
+let edge_min = 1
+let edge_max = 0
+foreach phase da db dc dd
+  let k = 1
+  while k <= 3
+    meas tran t50 when v(xdut.xpump.$phase)=$&mid rise=$&k td=2u
+    let before = t50 - 20n
+    meas tran t10 when v(xdut.xpump.$phase)=$&low rise=last from=$&before to=$&t50
+    meas tran t90 when v(xdut.xpump.$phase)=$&high rise=1 td=$&t50
+    let edge = t90 - t10
+    if edge < edge_min
+      let edge_min = edge
+    end
+    if edge > edge_max
+      let edge_max = edge
+    end
+    meas tran t50 when v(xdut.xpump.$phase)=$&mid fall=$&k td=2u
+    let before = t50 - 20n
+    meas tran t90 when v(xdut.xpump.$phase)=$&high fall=last from=$&before to=$&t50
+    meas tran t10 when v(xdut.xpump.$phase)=$&low fall=1 td=$&t50
+    let edge = t10 - t90
+    if edge < edge_min
+      let edge_min = edge
+    end
+    if edge > edge_max
+      let edge_max = edge
+    end
+    let k = k + 1
+  end
+end
+let edge_min_ns = edge_min*1e9
+let edge_max_ns = edge_max*1e9
+print edge_min_ns edge_max_ns
 rusage
 .endc
 .end
