@@ -14,11 +14,12 @@ XMBIAS nbias nbias 0 0 sg13_lv_nmos w=2u l=2u ng=1
 VREFS vref_src 0 1.0
 RREF vref_src vref 10k
 
-* strobe at every clock edge, 20 MHz, 4 ns high
-VSTB strobe_src 0 PULSE(0 {vdd} 20n 1n 1n 4n 50n)
-RSTB strobe_src strobe 50
+* strobe at every clock edge, 20 MHz, 4 ns high, gated by IDLE through a kit NOR2 as in cp_phasegen
+VSTB strobe_src 0 PULSE({vdd} 0 20n 1n 1n 4n 50n)
+RSTB strobe_src strobe_b 50
+XSTB strobe strobe_b idle vlog 0 sg13g2_nor2_2
 
-* IDLE low until 5 us, then high to check that the preamp stops
+* IDLE low until 5 us, then high to check that the preamp and the strobe stop
 VIDL idle_drive 0 PWL(0 {vdd} 5u {vdd} 5.001u 0)
 XIDL idle idle_drive vlog 0 sg13g2_inv_1
 
