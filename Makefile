@@ -81,7 +81,7 @@ PLOT_CORNERS_stress = tt,slow,fast
 plots: plots-rise plots-regulation plots-stress
 
 # the run's exit status is kept with its commit and command, and the caption reports a failed row
-plots-rise plots-regulation plots-stress: plots-%: netlists layout
+plots-rise plots-regulation plots-stress: plots-%: netlists layout cosim
 	@mkdir -p build/plots
 	command="signoff sim signoff/lunboost.toml $* --corner $(PLOT_CORNERS_$*) -j $(PLOT_JOBS) $(PLOT_FLAGS)"; \
 	printf 'commit %s\ncommand %s\n' "$$(git describe --always --dirty)" "$$command" > build/plots/$*.run; \
