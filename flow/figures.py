@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 CORNERS = ("slow", "fast")
+SCENARIOS = ("regulation", "idle")
 TYPICAL_VDD = 1.2
 
 
@@ -42,7 +43,7 @@ def slacks(text):
 def total_power(text):
     totals = re.findall(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)\s+100\.0%\s*$", text, re.MULTILINE)
     if len(totals) != 1:
-        raise ReportError(f"{len(totals)} power totals in the typical report, not exactly one")
+        raise ReportError(f"{len(totals)} power totals in the report, not exactly one")
     try:
         watts = float(totals[0])
     except ValueError:
@@ -50,6 +51,25 @@ def total_power(text):
     if not math.isfinite(watts) or watts <= 0:
         raise ReportError(f"total power reads {totals[0]!r}")
     return watts
+
+
+def activity_power(text, scenario):
+    # the simulation log comes first, then the power session
+    if re.search(r"^\[?(SDF )?error", text, re.MULTILINE | re.IGNORECASE):
+        raise ReportError(f"the {scenario} simulation or its power session reported an error")
+    windows = re.findall(rf"^window {scenario}: (\d+) cycles", text, re.MULTILINE)
+    if len(windows) != 1 or int(windows[0]) == 0:
+        raise ReportError(f"no single {scenario} window in its report")
+    annotated = re.findall(r"^Annotated (\d+) pin activities\.$", text, re.MULTILINE)
+    if len(annotated) != 1 or int(annotated[0]) == 0:
+        raise ReportError(f"the {scenario} activity annotated no pin")
+    # a pin left out would take OpenSTA's default activity
+    unannotated = re.findall(r"^unannotated\s+(\d+)\s*$", text, re.MULTILINE)
+    if len(unannotated) != 1:
+        raise ReportError(f"no count of unannotated pins for {scenario}")
+    if int(unannotated[0]) != 0:
+        raise ReportError(f"{unannotated[0]} pins without {scenario} activity")
+    return total_power(text)
 
 
 def drc_count(text):
@@ -74,8 +94,10 @@ def figures(reports, logs):
     for corner in CORNERS:
         setup[corner], hold[corner] = slacks(read(reports / f"lunboost_sta_{corner}.rpt"))
 
-    # report_power with OpenSTA's default activity, at the typical library
+    # report_power at the typical library, with OpenSTA's default activity and with simulated windows
     power = total_power(read(reports / "lunboost_sta_typ.rpt"))
+    activity = {scenario: activity_power(read(reports / f"lunboost_power_{scenario}.rpt"), scenario)
+                for scenario in SCENARIOS}
 
     route_log = read(logs / "5_2_route.log")
     drc = drc_count(read(reports / "5_route_drc.rpt"))
@@ -101,6 +123,10 @@ def figures(reports, logs):
     result["violations"] = drc + antenna
     result["power_typ_uw"] = round(power * 1e6, 4)
     result["idd_typ_ua"] = round(power / TYPICAL_VDD * 1e6, 4)
+    result["power_regulation_uw"] = round(activity["regulation"] * 1e6, 4)
+    result["power_idle_uw"] = round(activity["idle"] * 1e6, 4)
+    result["supply_ua"] = round(activity["regulation"] / TYPICAL_VDD * 1e6, 4)
+    result["supply_idle_ua"] = round(activity["idle"] / TYPICAL_VDD * 1e6, 4)
     return result
 
 

@@ -14,4 +14,9 @@ report_checks -path_delay max -format full_clock_expanded -digits 4
 report_checks -path_delay min -format full_clock_expanded -digits 4
 report_checks -unconstrained -digits 4
 report_power -digits 4
+
+# typical delays for the gate-level simulation that records the activity
+if {[info exists ::env(SDF_FILE)] && $::env(SDF_FILE) ne ""} {
+  write_sdf -include_typ -digits 4 $::env(SDF_FILE)
+}
 exit

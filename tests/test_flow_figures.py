@@ -13,6 +13,10 @@ spec.loader.exec_module(figures)
 
 # sta_*.rpt and route.log come from a run of flow/run_flow.sh, drc_first_pass.rpt from a
 # detailed route of the same run stopped after its first pass (25 violations)
+# power_regulation.rpt and power_idle.rpt come from a later run, power_truncated.rpt is the first
+# cut short in its power table, power_wrong_scope.rpt is the same window with a power session
+# that read the VCD under the pump model's scope, and power_sdf_error.rpt is from a run whose SDF
+# header Icarus could not read
 
 
 def case(name):
@@ -20,7 +24,8 @@ def case(name):
         return handle.read()
 
 
-def run_folder(tmp_path, slow=None, fast=None, drc="", route=None, antenna="", typical=None):
+def run_folder(tmp_path, slow=None, fast=None, drc="", route=None, antenna="", typical=None,
+               regulation=None, idle=None):
     reports = tmp_path / "reports"
     logs = tmp_path / "logs"
     reports.mkdir(parents=True)
@@ -28,6 +33,9 @@ def run_folder(tmp_path, slow=None, fast=None, drc="", route=None, antenna="", t
     (reports / "lunboost_sta_slow.rpt").write_text(case("sta_slow.rpt") if slow is None else slow)
     (reports / "lunboost_sta_fast.rpt").write_text(case("sta_fast.rpt") if fast is None else fast)
     (reports / "lunboost_sta_typ.rpt").write_text(case("sta_typ.rpt") if typical is None else typical)
+    (reports / "lunboost_power_regulation.rpt").write_text(
+        case("power_regulation.rpt") if regulation is None else regulation)
+    (reports / "lunboost_power_idle.rpt").write_text(case("power_idle.rpt") if idle is None else idle)
     (reports / "5_route_drc.rpt").write_text(drc)
     (reports / "drt_antennas.log").write_text(antenna)
     (logs / "5_2_route.log").write_text(case("route.log") if route is None else route)
@@ -50,6 +58,44 @@ def test_known_run(tmp_path):
     assert values["violations"] == 0
     assert values["power_typ_uw"] == 24.676
     assert values["idd_typ_ua"] == pytest.approx(20.5633, abs=1e-4)
+    assert values["power_regulation_uw"] == 19.731
+    assert values["power_idle_uw"] == 18.653
+    assert values["supply_ua"] == pytest.approx(16.4425, abs=1e-4)
+    assert values["supply_idle_ua"] == pytest.approx(15.5442, abs=1e-4)
+
+
+def test_known_activity_reports():
+    assert figures.activity_power(case("power_regulation.rpt"), "regulation") == 1.9731e-05
+    assert figures.activity_power(case("power_idle.rpt"), "idle") == 1.8653e-05
+
+
+@pytest.mark.parametrize("name", ["power_wrong_scope.rpt", "power_truncated.rpt", "power_sdf_error.rpt"])
+def test_recorded_bad_activity_report_fails(tmp_path, name):
+    with pytest.raises(figures.ReportError):
+        figures.figures(*run_folder(tmp_path, regulation=case(name)))
+
+
+def test_windows_in_the_wrong_reports_fail(tmp_path):
+    with pytest.raises(figures.ReportError):
+        figures.figures(*run_folder(tmp_path, regulation=case("power_idle.rpt"),
+                                    idle=case("power_regulation.rpt")))
+
+
+def test_garbled_activity_report_fails(tmp_path):
+    text = case("power_regulation.rpt")
+    window = "window regulation: 2000 cycles"
+    garbled = (text.replace(window, "window regulation: 0 cycles"),
+               text.replace(window, "regulation: 2000 cycles"),
+               text.replace("unannotated     0", "unannotated     3"),
+               text.replace("unannotated     0", ""),
+               text.replace("Annotated 429 pin", "Annotated 0 pin"),
+               "error: regulation lost\n" + text,
+               "[ERROR STA-0001] cannot read\n" + text,
+               text.replace("1.9731e-05", "nan"),
+               text + text)
+    for number, bad in enumerate(garbled):
+        with pytest.raises(figures.ReportError):
+            figures.figures(*run_folder(tmp_path / str(number), regulation=bad))
 
 
 def test_garbled_power_report_fails(tmp_path):
@@ -92,7 +138,8 @@ def test_garbled_timing_report_fails(tmp_path, text):
 
 
 @pytest.mark.parametrize("name", ["reports/lunboost_sta_fast.rpt", "reports/lunboost_sta_typ.rpt",
-                                  "reports/5_route_drc.rpt",
+                                  "reports/lunboost_power_regulation.rpt",
+                                  "reports/lunboost_power_idle.rpt", "reports/5_route_drc.rpt",
                                   "reports/drt_antennas.log", "logs/5_2_route.log"])
 def test_missing_report_fails(tmp_path, name, capsys):
     reports, logs = run_folder(tmp_path)
