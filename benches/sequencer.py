@@ -32,7 +32,7 @@ def run(command, log_path, env=None):
 
 def simulate(name, top, sources, work):
     image = work / f"{name}.vvp"
-    run(["iverilog", "-g2012", "-o", str(image), "-s", top, *map(str, sources)],
+    run(["iverilog", "-g2012", "-DOPENROAD_CLKGATE", "-o", str(image), "-s", top, *map(str, sources)],
         work / f"{name}.compile.log")
     try:
         return failure_count(run(["vvp", "-n", str(image)], work / f"{name}.log"))
@@ -53,9 +53,11 @@ def synthesise(work):
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/sequencer").resolve()
     work.mkdir(parents=True, exist_ok=True)
-    cells = Path(os.environ["FLOW_HOME"]) / "platforms/ihp-sg13g2/verilog/sg13g2_stdcell.v"
+    platform = Path(os.environ["FLOW_HOME"]) / "platforms/ihp-sg13g2"
+    cells = platform / "verilog/sg13g2_stdcell.v"
+    # the RTL's clock gate is the flow's OPENROAD_CLKGATE, which holds the kit's cell
     views = {
-        "rtl": [ROOT / "rtl/lunboost_seq.sv"],
+        "rtl": [cells, platform / "cells_clkgate.v", ROOT / "rtl/lunboost_seq.sv"],
         "gates": [cells, synthesise(work)],
     }
 

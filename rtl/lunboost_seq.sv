@@ -37,26 +37,36 @@ module lunboost_seq #(
   logic running;
   logic ready_held;
   logic request;
+  logic regulating;
+  logic stopped;
+  logic clock_on;
+  logic gated_clk;
 
   // reset released on the clock, asserted at once
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge gated_clk or negedge rst_n)
     if (!rst_n) reset_sync <= 2'b00;
     else reset_sync <= {reset_sync[0], 1'b1};
 
   assign run_n = reset_sync[1];
 
-  // request and pump status synchronisers
-  // FIRE and IDLE move a few ns after either CLK edge, set by analog delays, so they are
-  // treated as asynchronous like the requests
+  // request synchronisers, the only flip-flops on the free-running clock
   always_ff @(posedge clk or negedge run_n)
     if (!run_n) begin
       enable_sync <= 2'b00;
       discharge_sync <= 2'b00;
-      fire_sync <= 2'b00;
-      idle_sync <= 2'b00;
     end else begin
       enable_sync <= {enable_sync[0], enable};
       discharge_sync <= {discharge_sync[0], discharge};
+    end
+
+  // pump status synchronisers
+  // FIRE and IDLE move a few ns after either CLK edge, set by analog delays, so they are
+  // treated as asynchronous like the requests
+  always_ff @(posedge gated_clk or negedge run_n)
+    if (!run_n) begin
+      fire_sync <= 2'b00;
+      idle_sync <= 2'b00;
+    end else begin
       fire_sync <= {fire_sync[0], fire};
       idle_sync <= {idle_sync[0], idle};
     end
@@ -72,7 +82,7 @@ module lunboost_seq #(
   // output leaves the core's inner nodes high
   assign interval_end = discharging && idle_s && (discharge_count == DISCHARGE_WIDTH'(DISCHARGE_CYCLES - 1));
 
-  always_ff @(posedge clk or negedge run_n)
+  always_ff @(posedge gated_clk or negedge run_n)
     if (!run_n) begin
       discharging <= 1'b0;
       discharge_count <= '0;
@@ -89,14 +99,14 @@ module lunboost_seq #(
     end
 
   // enable, blocked while a discharge is requested or runs
-  always_ff @(posedge clk or negedge run_n)
+  always_ff @(posedge gated_clk or negedge run_n)
     if (!run_n) enabled <= 1'b0;
     else enabled <= enable_s && !discharge_s && !discharge_held;
 
   assign running = enabled && enable_s && !discharge_s;
 
   // bias settling after enable
-  always_ff @(posedge clk or negedge run_n)
+  always_ff @(posedge gated_clk or negedge run_n)
     if (!run_n) begin
       settle_count <= '0;
       settled <= 1'b0;
@@ -109,7 +119,7 @@ module lunboost_seq #(
     end
 
   // ready once FIRE has gone high and then low since this enable
-  always_ff @(posedge clk or negedge run_n)
+  always_ff @(posedge gated_clk or negedge run_n)
     if (!run_n) begin
       fire_high <= 1'b0;
       ready_held <= 1'b0;
@@ -120,6 +130,22 @@ module lunboost_seq #(
       if (fire_s) fire_high <= 1'b1;
       if (fire_high && !fire_s) ready_held <= 1'b1;
     end
+
+  // clock gate
+  // Every flip-flop but the request synchronisers stops in regulation and while the pump is off,
+  // where no state moves while the requests hold, whatever FIRE and IDLE do. A change of request
+  // reopens the clock on the next edge, and FIRE and IDLE are not used until both of their
+  // synchroniser stages have been clocked again, so the outputs are those of the ungated logic.
+  // The enable comes from flip-flops only, because an asynchronous input at the gate's latch could
+  // shorten a clock pulse, and it holds the clock on until the reset synchroniser has released.
+  assign regulating = running && settled && fire_high && ready_held && !discharging && !discharge_held
+                      && enable_sync[0] && !discharge_sync[0];
+  assign stopped = !enabled && !discharging && !settled && settle_count == '0 && !fire_high && !ready_held
+                   && !(enable_s && !discharge_s) && discharge_held == discharge_s
+                   && enable_sync[0] == enable_s && discharge_sync[0] == discharge_s;
+  assign clock_on = !run_n || !(regulating || stopped);
+
+  OPENROAD_CLKGATE clock_gate (.CK(clk), .E(clock_on), .GCK(gated_clk));
 
   // pump controls
   // a falling enable or a rising discharge request reaches EN, DIS and READY through one gate
