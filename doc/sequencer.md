@@ -1,6 +1,6 @@
 # Sequencer
 
-The sequencer (lunboost_seq, SystemVerilog) stands between the system's enable and discharge requests and the pump's EN and DIS inputs. It runs on the pump's 10 MHz CLK, has an active-low reset, and reports READY once the output has reached regulation. It holds 27 flip-flops. Every input passes two synchroniser stages, so a request that starts the pump or ends a discharge takes effect on the third rising CLK edge after it changes. A request that stops the pump acts at once, through one gate.
+The sequencer (lunboost_seq, SystemVerilog) stands between the system's enable and discharge requests and the pump's EN and DIS inputs. It runs on the pump's 10 MHz CLK, has an active-low reset, and reports READY once the output has reached regulation. It holds 27 flip-flops and one clock gate. Every input passes two synchroniser stages, so a request that starts the pump or ends a discharge takes effect on the third rising CLK edge after it changes. A request that stops the pump acts at once, through one gate.
 
 ## Ports
 
@@ -42,28 +42,47 @@ A discharge request raises DISCHARGING on the third edge, and DIS stays high fro
 
 RST_N low clears every flip-flop at once and blocks the raw discharge request, so EN, DIS, READY and DISCHARGING are low within the reset whatever the other inputs are. Its release passes two flip-flops, so the first request is taken two edges later. Note that a reset during a discharge ends the interval, so a system that resets the sequencer with VOUT possibly high must request a discharge before the next enable.
 
+## Clocking and power
+
+Only the four flip-flops of the enable and discharge synchronisers run on CLK itself. The other 23 are clocked through the kit's integrated clock gate, sg13g2_lgcp_1, which the RTL instantiates as the flow's OPENROAD_CLKGATE. The gate stops their clock in two steady states:
+
+| state | condition |
+|---|---|
+| regulation | EN enabled and settled, FIRE seen high and READY held, no discharge held, and both request synchronisers still at enable high and discharge low |
+| pump off | EN, settling and READY cleared, no discharge interval running, and the request synchronisers steady with no enable to pass |
+
+In either state no flip-flop behind the gate would change on a clock edge, whatever FIRE and IDLE do. A change of request reaches the first synchroniser stage and opens the gate for the next edge, and the synchronised FIRE and IDLE are not used before both of their stages have been clocked again, so the outputs are those of the same logic without the gate. The gate's enable is decoded from flip-flops only, since an asynchronous input at its latch could shorten a clock pulse, and it stays open while the reset synchroniser is low so that the reset can be released. The pump-off state also covers a discharge request held after its interval has ended.
+
+The flow builds a clock tree only below the gate, because a tree on CLK would toggle in every state. CLK then reaches five clock pins (the gate and the four synchroniser flip-flops), 28 to 30 fF with the wiring in the routed block. That load is charged by the source of CLK and is not part of the sequencer's figures below. At 10 MHz and 1.2 V it would add 0.35 uA.
+
 ## Verification
 
-The bench drives the sequencer with a behavioural model of the pump: each fired slot adds 60 mV, the 5 uA load takes 12.5 mV per slot, the stack takes VOUT from 4.16 V to 0.2 V in 226 slots, and FIRE can be held stale or toggled for a set number of strobes after IDLE falls. On every cycle it checks that EN and DIS are never high together, that READY comes only with EN, with VOUT at 3.84 V or more and after a valid FIRE high and low, and that EN returns after a discharge only with VOUT below 0.2 V. On every change of a request it checks, 1 ns later, that a low enable request or a high discharge request has taken EN and READY low and DIS high, and it fails any rise of EN away from a rising CLK edge. Its cases are a rise from 0 V, EN dropped after READY, FIRE low alone with VOUT above target, a comparator toggling while the bias starts, DIS over a held enable, an enable requested during a short discharge request, a stale FIRE low after a discharge, enable requests dropped 10, 25 and 45 ns after a CLK edge in the rise, a discharge requested 20 ns after a CLK edge in regulation, and EN dropped mid-rise. The reset test checks the outputs in reset with unknown inputs, then checks them for unknown values on every cycle of 9000 cycles of random requests, with a second reset in mid-run. Both run on the RTL and on the netlist of the flow's synthesis with the kit's cell models, and `benches/sequencer.py` prints the failure count. The RTL of commit bd667ea, whose outputs all came from flip-flops, fails this bench with 69 failures.
+The bench drives the sequencer with a behavioural model of the pump: each fired slot adds 60 mV, the 5 uA load takes 12.5 mV per slot, the stack takes VOUT from 4.16 V to 0.2 V in 226 slots, and FIRE can be held stale or toggled for a set number of strobes after IDLE falls. On every cycle it checks that EN and DIS are never high together, that READY comes only with EN, with VOUT at 3.84 V or more and after a valid FIRE high and low, and that EN returns after a discharge only with VOUT below 0.2 V. On every change of a request it checks, 1 ns later, that a low enable request or a high discharge request has taken EN and READY low and DIS high, and it fails any rise of EN away from a rising CLK edge. Its cases are a rise from 0 V, EN dropped after READY, FIRE low alone with VOUT above target, a comparator toggling while the bias starts, DIS over a held enable, an enable requested during a short discharge request, a stale FIRE low after a discharge, enable requests dropped 10, 25 and 45 ns after a CLK edge in the rise, a discharge requested 20 ns after a CLK edge in regulation, and EN dropped mid-rise. The reset test checks the outputs in reset with unknown inputs, then checks them for unknown values on every cycle of 9000 cycles of random requests, with a second reset in mid-run. Both run on the RTL, with the kit's model of the clock gate, and on the netlist of the flow's synthesis with the kit's cell models, and `benches/sequencer.py` prints the failure count. The RTL of commit bd667ea, whose outputs all came from flip-flops, fails this bench with 69 failures.
 
 The flow script `flow/run_flow.sh` takes the RTL through the stock OpenROAD flow for ihp-sg13g2 in build/flow, with the slow and fast libraries as corners and a 5% derate. It then times the routed design with its extracted parasitics, one library per session, and reads the routing DRC report and the antenna check of the route log.
 
+The supply current comes from report_power at the typical library (1.2 V, 25 C) with the activity of a simulation of the routed netlist. The typical session writes an SDF file, and `benches/sequencer_power_tb.sv` runs the routed netlist with those delays in Icarus, driven by the pump model, and records a VCD of 2000 CLK periods (200 us) in two cases. The regulation window starts 100 periods after READY, with the enable request high, no discharge request and FIRE toggling as the model regulates. The idle window starts 20 periods after the reset is released, with both requests low. OpenSTA reads each VCD (read_vcd, scope sequencer_power_tb/dut), and `flow/figures.py` fails unless every pin of the design took its activity from it. The current is the power divided by 1.2 V. The script also prints the figure with OpenSTA's default activity (idd_typ_ua) for comparison. That activity toggles every net at a fixed rate, so it overstates logic that mostly waits.
+
 ## Results
 
-Figures from `signoff sim signoff/lunboost.toml sequencer --corner tt` and `signoff sim signoff/lunboost.toml flow --corner tt` on commit 5a28de9.
+Figures from `signoff sim signoff/lunboost.toml sequencer` and `signoff sim signoff/lunboost.toml flow` on commit 316fb2a.
 
 | figure | value | limit |
 |---|---|---|
 | bench and reset failures, RTL and synthesised netlist | 0, 0, 0, 0 | 0 |
-| worst setup slack (slow library, 1.08 V, 125 C) | 59.16 ns | at least 0 |
-| worst setup slack (fast library, 1.32 V, -40 C) | 59.53 ns | at least 0 |
-| worst hold slack (slow library) | 0.529 ns | at least 0 |
-| worst hold slack (fast library) | 0.105 ns | at least 0 |
+| worst setup slack (slow library, 1.08 V, 125 C) | 59.13 ns | at least 0 |
+| worst setup slack (fast library, 1.32 V, -40 C) | 59.52 ns | at least 0 |
+| worst hold slack (slow library) | 0.564 ns | at least 0 |
+| worst hold slack (fast library) | 0.109 ns | at least 0 |
 | routing DRC violations | 0 | 0 |
 | antenna violations | 0 | 0 |
-| power at the typical library, 1.2 V | 23.8 uW (19.8 uA) | |
+| supply current in regulation, typical library, 1.2 V (supply_ua) | 2.26 uA (2.72 uW) | at most 5 uA |
+| supply current with both requests low (supply_idle_ua) | 1.95 uA (2.35 uW) | |
+| supply current by OpenSTA's default activity (idd_typ_ua) | 20.46 uA (24.56 uW) | |
 
-The worst setup path now runs from the enable input to the EN output through the gate, against 20% of the period as input and output delay each. The routed block is 114.6 um square, with 2718 um2 of cells at 45% utilisation: 27 sg13g2_dfrbpq_1, 40 hold delay cells and 79 other cells. The power figure is OpenSTA's report_power with its default activity. About two thirds of it is spent in the flip-flops, mostly as clock energy at 10 MHz, and the total is above the sequencer's budget of 5 uA in the architecture (design note: Sequencer supply current).
+The worst setup path runs from the enable input to the READY output through the gate, against 20% of the period as input and output delay each. The routed block is 117.9 um square, with 2939 um2 of cells at 45% utilisation: 27 sg13g2_dfrbpq_1, one sg13g2_lgcp_1, 44 hold delay cells, five clock buffers below the gate and 87 other cells. In both windows the clock behind the gate stands still. Of the regulation figure, the four synchroniser flip-flops on CLK take 2.36 uW, the gate 0.16 uW, and FIRE's input buffer and first synchroniser stage, whose data pin still follows FIRE, 0.16 uW.
+
+The same flow on commit 8de74a3, before the clock gate, gave 16.44 uA in regulation, 15.54 uA with both requests low and 19.83 uA by default activity (design note: Sequencer supply current).
 
 ## Whole-circuit use
 
@@ -97,6 +116,6 @@ Figures of the two benches with the sequencer, from `signoff sim signoff/lunboos
 
 READY rose 0.63 us after VOUT first passed 3.84 V.
 
-The digital instance draws no supply current. The regulation bench runs without the sequencer, so its idd_ua is the analog pump's own current, and the supply current of the whole IP is idd_ua plus the flow's idd_typ_ua at the same supply: 114.0 uA (regulation bench, sign-off run of commit d138a82) and 19.8 uA (flow bench, commit 5a28de9) give 133.8 uA against the specification's 200 uA. The supply current of the rise and stress benches includes the pin buffers of the sequencer but not its logic.
+The digital instance draws no supply current. The regulation bench runs without the sequencer, so its idd_ua is the analog pump's own current, and the supply current of the whole IP is idd_ua plus the flow's supply_ua at the same supply: 114.0 uA (regulation bench, sign-off run of commit d138a82) and 2.26 uA (flow bench, commit 316fb2a) give 116.3 uA against the specification's 200 uA. The supply current of the rise and stress benches includes the pin buffers of the sequencer but not its logic.
 
-`make cosim-demo` runs benches/seq_cosim.sp at tt and 1.2 V. The deck drives the sequencer from kit inverters, stands IDLE in by an inverter on EN and loads EN, DIS and READY with kit inverters and wiring capacitance. In its 29 us run on commit 5a28de9 (30 s of CPU) EN rose at 0.80 us for an enable at 0.50 us, and READY at 3.20 us after FIRE fell at 3.0 us. A discharge request at 5.0 us raised DIS and dropped READY 3 ns later. DIS stayed high for 20.30 us with the enable held, EN returned at 25.40 us and READY at 27.20 us.
+`make cosim-demo` runs benches/seq_cosim.sp at tt and 1.2 V. The deck drives the sequencer from kit inverters, stands IDLE in by an inverter on EN and loads EN, DIS and READY with kit inverters and wiring capacitance. In its 29 us run on commit 316fb2a (43 s of CPU) EN rose at 0.80 us for an enable at 0.50 us, and READY at 3.20 us after FIRE fell at 3.0 us. A discharge request at 5.0 us raised DIS and dropped READY 3 ns later. DIS stayed high for 20.30 us with the enable held, EN returned at 25.40 us and READY at 27.20 us.
