@@ -38,11 +38,12 @@ Figures from the sign-off run of commit 9b2ff0b (`.ci/run` on a clean clone with
 | sequencer bench and reset test failures | 0 | 0 | | | met |
 | sequencer setup and hold slack, slow and fast libraries, 5% derate | at least 0 ns | 59.16 ns, 0.105 ns | | | met |
 | sequencer routing and antenna violations | 0 | 0 | | | met |
+| sequencer supply current in regulation, typical library, 1.2 V (flow bench, commit 316fb2a) | at most 5 uA | 2.26 uA | | | met |
 | model rise time against the transistors | at most 15% | | | | pending, the model is not in the project yet |
 
 The run ended in SIGNOFF FAIL only because five rows were still on the pending list while met (the rise rows and branch_exclusive_stress); they have been taken off, so the same run now ends in SIGNOFF OPEN, not SIGNOFF PASS, with the model row and the project items of signoff/pending open. The same commit's `signoff run signoff/cp_core.toml` ended in SIGNOFF PASS: no violation of the kit's DRC deck, an LVS match, the planted layout fault caught, and the extracted core alone gave the unloaded output of 5.67, 5.73 and 5.58 V at tt, slow and fast (document: Pump core layout). Both planted circuit and logic faults were caught.
 
-In the stress bench the largest pair is a stage-5 NMOS at tt (1.389 V), a main NMOS at slow and the discharge stack at fast. The well junctions of the core reach 0.90 to 1.02 V forward in the power-up and rise (vfwd_v), a figure that the stage bench with the kit's isolation box quantifies (design note: Pump core: well junctions). The 30 mismatch samples give a comparator offset sigma of 1.95 mV and a divider ratio sigma of 0.16% (1557 ppm). The routed sequencer adds about 19.8 uA (flow bench, OpenSTA's default activity), which no ngspice run includes, so the IP draws about 135 uA in regulation. The crossings of the ranges are recorded in the design note on crossings, and the solver tolerance study in the design note on the whole-circuit time step.
+In the stress bench the largest pair is a stage-5 NMOS at tt (1.389 V), a main NMOS at slow and the discharge stack at fast. The well junctions of the core reach 0.90 to 1.02 V forward in the power-up and rise (vfwd_v), a figure that the stage bench with the kit's isolation box quantifies (design note: Pump core: well junctions). The 30 mismatch samples give a comparator offset sigma of 1.95 mV and a divider ratio sigma of 0.16% (1557 ppm). The routed sequencer adds 2.26 uA in regulation at the typical library and 1.2 V (flow bench, commit 316fb2a, activity from a gate-level simulation of the routed netlist), which no ngspice run includes, so the IP draws about 118 uA in regulation. The crossings of the ranges are recorded in the design note on crossings, and the solver tolerance study in the design note on the whole-circuit time step.
 
 ## Blocks
 

@@ -128,11 +128,12 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (f
 | sequencer_setup | worst setup slack, slow and fast libraries, 5% derate | at least 0 ns | 59.16 ns | | | G |
 | sequencer_hold | worst hold slack, slow and fast libraries | at least 0 ns | 0.105 ns | | | G |
 | sequencer_route | routing DRC and antenna violations | 0 | 0 | | | G |
+| sequencer_supply | supply current in regulation, typical library, 1.2 V | at most 5 uA | 2.26 uA | | | flow bench, commit 316fb2a |
 
 Notes to the table:
 1. The Python model is not in the project yet.
 
-In run G the well junctions of the core reached 0.90 to 1.02 V of forward bias during power-up and the rise (stress bench, vfwd_v). The largest pair is a stage-5 NMOS at tt, a main NMOS at slow and the discharge stack at fast. The 30 mismatch samples gave a comparator offset sigma of 1.95 mV and a divider ratio sigma of 0.16%. The sequencer adds about 19.8 uA at 1.2 V (flow bench, OpenSTA's default activity), which no ngspice run includes, so the supply current of the whole IP is about 135 uA. At slow and a 1.0 V supply, run G gave 4.013 V.
+In run G the well junctions of the core reached 0.90 to 1.02 V of forward bias during power-up and the rise (stress bench, vfwd_v). The largest pair is a stage-5 NMOS at tt, a main NMOS at slow and the discharge stack at fast. The 30 mismatch samples gave a comparator offset sigma of 1.95 mV and a divider ratio sigma of 0.16%. The sequencer adds 2.26 uA at 1.2 V in regulation (flow bench, commit 316fb2a, simulated activity of the routed netlist), which no ngspice run includes, so the supply current of the whole IP is about 118 uA. At slow and a 1.0 V supply, run G gave 4.013 V.
 
 ![Output in regulation at tt](img/regulation.png)
 
@@ -232,6 +233,5 @@ The items below are open.
 | tolerance study | the rise at tt and fast and the regulation and unloaded benches at tt agree at ten times tighter tolerances (design note: Whole-circuit runs stopped with "timestep too small"). At slow the operating point fails at the tighter options, and the stress bench has not been compared. |
 | well junctions of the extracted core | Magic's extraction gives no capacitance or diode for NWell, nBuLay or the isolated PWell, and the schematic's ring capacitors were removed for LVS, so only the stage bench runs the kit's isolation box |
 | driver edges into the drawn core | into the extracted core alone the main edge is about 0.2 ns when cp_driver is fed 1 ns edges, because the floating pumped nodes load it with only about 0.3 pF. The edges of the whole circuit with the drawn core have not been measured. |
-| sequencer supply current | 19.8 uA at 1.2 V by OpenSTA's default activity, above the architecture's 5 uA, and the d_cosim instance adds no supply current to whole-circuit runs |
 | CI time | every whole-circuit run takes more than 15 minutes of CPU, and the spec group of run G took 3384 s of wall time on 8 cores against the 30 minute aim |
 | re-enable after the discharge interval | the whole-circuit stress run ends 5 us after DIS, before the 20 us discharge interval ends, so the re-enable after it is covered only by the Icarus sequencer bench and the demonstration deck |
