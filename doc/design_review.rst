@@ -143,7 +143,7 @@ Each entry is a case that was worked through the plan against the requirements b
      - EN and READY are each the AND of a flip-flop and the enable request, and DIS the OR of a flip-flop and the discharge request, so a stop acts at once. A request must hold its level for three CLK periods.
      - sequencer bench (checks 1 ns after every request change); stress bench through the co-simulated sequencer
    * - C5
-     - In the drawn core, the pumped nodes float and load a main driver with about 0.3 pF, against the 12.6 pF lumped load of the timing bench. With 1 ns input edges the main edge at DA was 0.1 to 0.2 ns in the core bench.
+     - In the drawn core the pumped nodes float until a main PMOS or a receiving NMOS conducts, so a main driver sees about 0.3 pF during its edge against the 12.6 pF lumped load of the timing bench. In the whole circuit the main phases switch in 0.13 to 0.14 ns and the auxiliary phases in up to 1.4 to 1.8 ns (10 to 90%, regulation bench at tt, slow and fast, commit 2be1763), against the architecture's 2 to 4 ns. The auxiliary fall then starts after the main edge has ended, so the overlap of R2 does not shape the kick, and the edges couple through the core: a main rise lifts the idle main phase to 0.13 V and an auxiliary phase to 1.09 V, 0.1 V above the rail.
      - moderate
-     - None yet. The core bench drives its phases through 3 ns ramps, and the whole circuit's edges with the drawn core have not been measured.
+     - None yet. The stress, rise and regulation rows are met in the whole circuit with these edges. A main driver whose edge is set by its own ramp rather than by its load, and a timing bench loaded by the extracted core, are the next step. Until then the timing rows judge the drivers into lumped loads only.
      - open, listed as core_driver_edges

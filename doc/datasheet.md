@@ -232,6 +232,6 @@ The items below are open.
 | planted circuit fault that moves a model figure | not in the project yet, with the model |
 | tolerance study | the rise at tt and fast and the regulation and unloaded benches at tt agree at ten times tighter tolerances (design note: Whole-circuit runs stopped with "timestep too small"). At slow the operating point fails at the tighter options, and the stress bench has not been compared. |
 | well junctions of the extracted core | Magic's extraction gives no capacitance or diode for NWell, nBuLay or the isolated PWell, and the schematic's ring capacitors were removed for LVS, so only the stage bench runs the kit's isolation box |
-| driver edges into the drawn core | into the extracted core alone the main edge is about 0.2 ns when cp_driver is fed 1 ns edges, because the floating pumped nodes load it with only about 0.3 pF. The edges of the whole circuit with the drawn core have not been measured. |
+| driver edges into the drawn core | in the whole circuit the main phases switch in 0.13 to 0.14 ns and the auxiliary phases in up to 1.4 to 1.8 ns (regulation bench at tt, slow and fast, commit 2be1763), against 2 to 4 ns in the timing bench's lumped loads, because the floating pumped nodes load a main driver with only about 0.3 pF. The stress, rise and regulation rows are met with these edges (design review, entry C5). |
 | CI time | every whole-circuit run takes more than 15 minutes of CPU, and the spec group of run G took 3384 s of wall time on 8 cores against the 30 minute aim |
 | re-enable after the discharge interval | the whole-circuit stress run ends 5 us after DIS, before the 20 us discharge interval ends, so the re-enable after it is covered only by the Icarus sequencer bench and the demonstration deck |
