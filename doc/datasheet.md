@@ -139,7 +139,9 @@ In run G the well junctions of the core reached 0.90 to 1.02 V of forward bias d
 
 ![Device stress per group at 1.32 V](img/stress.png)
 
-Both images are written by doc/plots.py (`make plots`), and each caption names its run. The rise from enable at each corner is not plotted yet: the rise bench now writes its waveform, and `make plots-rise` has not been run.
+![Rise from enable at the three corners](img/rise.png)
+
+Each image is written by doc/plots.py (`make plots`), and each caption names its run. The rise plot comes from `make plots-rise` on commit db3866a (rise bench at tt, slow and fast, drawn core extracted), which gave 4.77, 5.42 and 4.56 us to 3.84 V and 4.012, 4.001 and 4.010 V at the end, the figures of run G.
 
 ## Capacitor voltages
 
