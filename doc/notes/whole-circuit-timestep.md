@@ -76,6 +76,26 @@ sweeps/tolerance.toml runs the whole-circuit benches with every tolerance ten ti
 
 The tighter rise at tt took 3127 s of CPU, twice the project's. At slow the tighter options failed the operating point before the first time step: gmin stepping and source stepping both failed and every node ended in NaN, with vdd named as the trouble node, the same signature as the stops in transient. The slow corner therefore has no tighter figure, and the regulation and unloaded benches at tt are the only others compared so far (both sets on the circuit of commit d494af7, with the extracted core). No compared figure moved by more than 0.2% of its row's margin, far below the tenth that would count as a fault. The stress bench and the slow and fast corners of regulation and unloaded have not been run at the tighter options. The tolerance study stays on the pending list for them.
 
+## Tolerance study on the circuit with the drawn core and the sequencer
+
+The study was repeated on the circuit of commit db3866a (the comparator and phase generator wire loads, the READY latch preset and the clock-gated sequencer), with the same two sets of options. The project's figures of regulation come from `signoff sim` of commit 2be1763, whose analog netlist is the same.
+
+| bench, corner | figure | project options | tighter | tenth of the margin |
+|---|---|---|---|---|
+| regulation, slow | vout_avg_v | 4.01219 V | 4.01215 V | 14.8 mV |
+| regulation, slow | ripple_mv | 55.973 mV | 55.978 mV | 9.4 mV |
+| regulation, slow | idd_ua | 101.03 uA | 101.03 uA | 9.9 uA |
+| regulation, slow | idiv_ua | 0.41744 uA | 0.41716 uA | 0.058 uA |
+| regulation, slow at 1.0 V | vout_avg_v | 4.01334 V | 4.01336 V | 14.7 mV |
+| regulation, fast | vout_avg_v | 4.01051 V | 4.01050 V | 14.9 mV |
+| regulation, fast | ripple_mv | 55.674 mV | 55.667 mV | 9.4 mV |
+| regulation, fast | idd_ua | 162.44 uA | 162.35 uA | 3.8 uA |
+| regulation, fast | idiv_ua | 0.87670 uA | 0.87659 uA | 0.012 uA |
+| regulation, fast at 1.0 V | vout_avg_v | 4.00778 V | 4.00782 V | 14.8 mV |
+| regulation, slow and fast | edge_min_ns, edge_max_ns | 0.144 and 1.836 ns, 0.127 and 1.379 ns | 0.144 and 1.852 ns, 0.127 and 1.389 ns | no row |
+
+The operating point of the rise bench at slow still fails at the tighter options (gmin stepping, source stepping and the transient operating point, every node NaN), while the preset operating point of the regulation bench at slow now converges there. The rise at slow therefore still has no tighter figure.
+
 ## With the sequencer
 
 The rise and stress benches at tt now drive EN and DIS through the co-simulated sequencer, with xtrtol at 7 (design note: Co-simulation and the time-step control). With `signoff sim` the rise at tt (commit 2b5219e) and the stress sequence at tt and 1.32 V (commit 5a28de9) both ran to their ends, and the phase generator's first delay output switched without a stop. Only these two runs were made, so they do not show that the stop is gone.
