@@ -23,6 +23,7 @@ PUMP_VOUTS = (2.0, 3.0, 4.0, 5.0)
 MISMATCH_SEEDS = range(1, 17)
 YIELD_SAMPLES = 1000
 YIELD_SEED = 1
+YIELD_VDD = 1.08
 VREF = 1.0
 COUT = 20e-12
 ILOAD = 5e-6
@@ -246,7 +247,7 @@ rusage
 
 
 def pump_deck(vout):
-    """Pump alone with every slot firing and VOUT held, from preset nodes."""
+    """Pump alone with every slot firing and VOUT held, from preset nodes, windows from the first slot."""
     return f"""
 {SOURCES}
 venable enableb 0 0
@@ -264,11 +265,20 @@ rhold hold vout 1
 
 .control
 set num_threads=1
-save i(vhold) v(xdut.xpump.vrail)
-tran 0.25n {PUMP_END:.4g}
-{"".join(f"meas tran window{k}_a avg i(vhold) from={start:.4g} to={start + 2 * SLOT:.4g}{chr(10)}" for k, start in enumerate(PUMP_WINDOWS))}
-meas tran vrail_v avg v(xdut.xpump.vrail) from={PUMP_WINDOWS[0]:.4g} to={PUMP_END:.4g}
-print {" ".join(f"window{k}_a" for k in range(len(PUMP_WINDOWS)))} vrail_v
+save i(vhold) v(xdut.xpump.vrail) v(xdut.xpump.da)
+
+* the preset pump may take a few slots to fire, so the windows count from its first main phase
+stop when v(xdut.xpump.da) > 0.5
+tran 0.25n {PUMP_LIMIT:.4g}
+let first = time[length(time) - 1]
+let finish = first + {PUMP_WINDOWS[-1] + 2 * SLOT:.4g}
+delete all
+stop when time > $&finish
+resume
+{"".join(f"let start{k} = first + {start:.4g}{chr(10)}let stop{k} = start{k} + {2 * SLOT:.4g}{chr(10)}meas tran window{k}_a avg i(vhold) from=$&start{k} to=$&stop{k}{chr(10)}" for k, start in enumerate(PUMP_WINDOWS))}
+meas tran vrail_v avg v(xdut.xpump.vrail) from=$&start0 to=$&finish
+let first_ns = first*1e9
+print {" ".join(f"window{k}_a" for k in range(len(PUMP_WINDOWS)))} vrail_v first_ns
 rusage
 .endc
 """
@@ -329,7 +339,7 @@ rusage
 
 
 PUMP_WINDOWS = (200e-9, 300e-9, 400e-9)
-PUMP_END = PUMP_WINDOWS[-1] + 2 * SLOT
+PUMP_LIMIT = 3e-6
 PUMP_ONLY = """
 .subckt pump_only CLK EN DIS FIRE VDD VREF VOUT VSS
 xbias VDD IDLE NBIAS PBIAS VSS cp_bias
@@ -388,6 +398,7 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     nominal = abs(vdd - nominal_vdd(corner)) < 1e-9
+    yielding = abs(vdd - YIELD_VDD) < 1e-9
     bounds = limits()
     runner = Runner(work, header, netlist)
     out = {}
@@ -406,18 +417,6 @@ def main():
     out["offset_mv"] = (trip - VREF) * 1e3
     out["resolve_ns"] = slowest(comparator)
 
-    # mismatch loop
-    trips, ratios = [], []
-    for seed in MISMATCH_SEEDS:
-        sample_header = work / f"mismatch{seed}.spice"
-        sample_header.write_text(mismatch_header(header, seed))
-        sample = runner.run(f"mismatch{seed}", comparator_deck(0.012, 0.001, False), trip_names,
-                            header=sample_header)
-        trips.append(comparator_trip(sample))
-        ratios.append(sample["fb_hold_v"] / sample["vout_hold_v"])
-    out["offset_sigma_mv"] = np.std(trips, ddof=1) * 1e3
-    out["ratio_sigma_pct"] = np.std(ratios, ddof=1) / np.mean(ratios) * 100
-
     # pump at enable
     enable = runner.run("enable", enable_deck(),
                         [f"start{k}_v" for k in range(1, lunboost.STAGES + 1)] + ["enable_delay_ns"])
@@ -435,10 +434,7 @@ def main():
         out[f"pump_{vout:g}v_ua"] = current * 1e6
 
     # model
-    try:
-        pump = lunboost.fit_pump(vdd, PUMP_VOUTS, currents)
-    except lunboost.ModelError as error:
-        raise BenchError(str(error)) from error
+    pump = lunboost.fit_pump(vdd, PUMP_VOUTS, currents)
     output = lunboost.Output(capacitance=COUT + output_wire() + divider["cin_pf"] * 1e-12, load=ILOAD,
                              divider_conductance=divider["divider_ua"] * 1e-6 / (VREF / 0.25))
     loop = lunboost.Loop(ratio=divider["ratio"], trip=trip, delay=out["resolve_ns"] * 1e-9,
@@ -449,14 +445,28 @@ def main():
     out["rout_kohm"] = pump.rout * 1e-3
     out["current_limit_ua"] = pump.current_limit * 1e6
 
+    # mismatch loop, for the yield at 1.08 V only
+    if yielding:
+        trips, ratios = [], []
+        for seed in MISMATCH_SEEDS:
+            sample_header = work / f"mismatch{seed}.spice"
+            sample_header.write_text(mismatch_header(header, seed))
+            sample = runner.run(f"mismatch{seed}", comparator_deck(0.012, 0.001, False), trip_names,
+                                header=sample_header)
+            trips.append(comparator_trip(sample))
+            ratios.append(sample["fb_hold_v"] / sample["vout_hold_v"])
+        out["offset_sigma_mv"] = np.std(trips, ddof=1) * 1e3
+        out["ratio_sigma_pct"] = np.std(ratios, ddof=1) / np.mean(ratios) * 100
+
     rise = lunboost.rise_time(pump, output, start, enable["enable_delay_ns"] * 1e-9, RISE_TARGET)
     rng = np.random.default_rng(YIELD_SEED)
     average, ripple = lunboost.regulate(pump, output, loop, rng, 0.0, 0.0)
     out["rise_us"] = rise * 1e6
     out["vout_avg_v"] = average[0]
     out["ripple_mv"] = ripple[0] * 1e3
-    out["yield_pct"] = lunboost.yield_pct(pump, output, loop, rise, bounds, YIELD_SAMPLES, YIELD_SEED,
-                                          out["offset_sigma_mv"] * 1e-3, out["ratio_sigma_pct"] * 1e-2)
+    if yielding:
+        out["yield_pct"] = lunboost.yield_pct(pump, output, loop, rise, bounds, YIELD_SAMPLES, YIELD_SEED,
+                                              out["offset_sigma_mv"] * 1e-3, out["ratio_sigma_pct"] * 1e-2)
 
     # transistor rise at the corner's own supply only
     if nominal:

@@ -10,6 +10,7 @@ SLOT = 0.5 / CLOCK
 
 # the knee is rounded over 2% of the current limit, so the fit sees a smooth curve
 KNEE_SOFTNESS = 0.02
+SETTLING_RATIO = 0.75
 
 
 class ModelError(Exception):
@@ -59,9 +60,9 @@ def fit_pump(vdd, vouts, currents):
 
     order = np.argsort(vouts)
     vouts, currents = vouts[order], currents[order]
+    if np.any(np.diff(currents) >= 0):
+        raise ModelError(f"the pump current does not fall as the output rises: {currents}")
     slope = (currents[-2] - currents[-1]) / (vouts[-1] - vouts[-2])
-    if slope <= 0:
-        raise ModelError("the pump current does not fall with the output voltage")
     start = (max((vouts[-1] + currents[-1] / slope - vdd) / STAGES, 0.1), 1 / slope, currents.max())
 
     def residual(parameters):
@@ -168,9 +169,11 @@ def yield_pct(pump, output, loop, rise, limits, samples, seed, offset_sigma, rat
 
 
 def settled(windows):
-    """Settled value of a sequence of period averages that decays by one exponential."""
+    """Settled value of three period averages that decay by one exponential."""
     first, second, third = (float(w) for w in windows)
     older, newer = second - first, third - second
     if older == 0 or newer == 0 or np.sign(older) != np.sign(newer) or abs(newer) >= abs(older):
         return third
-    return third - newer ** 2 / (newer - older)
+    # three periods cannot tell a slow decay from a drift, so the ratio is capped
+    ratio = min(newer / older, SETTLING_RATIO)
+    return third + newer * ratio / (1 - ratio)

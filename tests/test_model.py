@@ -53,7 +53,7 @@ def test_fit_takes_points_in_any_order():
 
 
 @pytest.mark.parametrize("currents", [(30e-6, 20e-6, 0.0, 10e-6), (30e-6, 20e-6, float("nan"), 10e-6),
-                                      (10e-6, 20e-6, 25e-6, 30e-6)])
+                                      (10e-6, 20e-6, 25e-6, 30e-6), (33e-6, 15e-6, 20e-6, 11e-6)])
 def test_fit_rejects_bad_currents(currents):
     with pytest.raises(lunboost.ModelError):
         lunboost.fit_pump(1.2, (2.0, 3.0, 4.0, 5.0), currents)
@@ -153,6 +153,13 @@ def test_yield_counts_failures():
 def test_settled_value_of_an_exponential(decay):
     windows = [10.0 + 8.0 * abs(decay) ** k * np.sign(decay) for k in range(3)]
     assert lunboost.settled(windows) == pytest.approx(10.0, rel=1e-9)
+
+
+def test_slow_decay_is_capped():
+    # a ratio of 0.95 per period is taken as 0.75, so the correction is three times the last step
+    windows = [10.0 + 8.0 * 0.95 ** k for k in range(3)]
+    step = windows[2] - windows[1]
+    assert lunboost.settled(windows) == pytest.approx(windows[2] + 3 * step, rel=1e-9)
 
 
 def test_settled_keeps_a_growing_or_flat_sequence():
