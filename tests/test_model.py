@@ -216,3 +216,10 @@ def test_unknown_corner_fails():
     with pytest.raises(bench.BenchError):
         bench.nominal_vdd("nokit_corner")
     assert bench.nominal_vdd("slow") == pytest.approx(1.08)
+
+
+def test_transistor_rise_only_in_the_corner_run():
+    assert bench.corner_run(Path("spec/model/slow"), "slow", 1.08)
+    assert not bench.corner_run(Path("spec/model/slow_vdd_1.08"), "slow", 1.08)
+    assert not bench.corner_run(Path("spec/model/tt_vdd_1.08"), "tt", 1.08)
+    assert bench.corner_run(Path("spec/model/tt"), "tt", 1.2)
