@@ -137,9 +137,9 @@ rreference referencesource vref 10k
 """
 
 
-def comparator_deck(span, step, resolve):
+def comparator_deck(span, step, resolve, ratio):
     """FB ramps upward through VREF from a divider on a driven VOUT, one step per strobe."""
-    target = VREF / 0.25
+    target = VREF / ratio
     low, high = target * (1 - span / VREF), target * (1 + span / VREF)
     ramp_start = 500e-9 if resolve else 300e-9
     strobes = round(2 * span / step)
@@ -418,7 +418,7 @@ def main():
 
     # comparator trip point and resolution
     trip_names = ["fb_hold_v", "vout_hold_v", "fb_before_v", "fb_after_v"]
-    comparator = runner.run("comparator", comparator_deck(0.008, 0.0005, True),
+    comparator = runner.run("comparator", comparator_deck(0.008, 0.0005, True, divider["ratio"]),
                              trip_names + ["resolve_fall_ns", "resolve_rise_ns"])
     trip = comparator_trip(comparator)
     out["offset_mv"] = (trip - VREF) * 1e3
@@ -458,8 +458,8 @@ def main():
         for seed in MISMATCH_SEEDS:
             sample_header = work / f"mismatch{seed}.spice"
             sample_header.write_text(mismatch_header(header, seed))
-            sample = runner.run(f"mismatch{seed}", comparator_deck(0.012, 0.001, False), trip_names,
-                                header=sample_header)
+            sample = runner.run(f"mismatch{seed}", comparator_deck(0.012, 0.001, False, divider["ratio"]),
+                                trip_names, header=sample_header)
             trips.append(comparator_trip(sample))
             ratios.append(sample["fb_hold_v"] / sample["vout_hold_v"])
         out["offset_sigma_mv"] = np.std(trips, ddof=1) * 1e3
