@@ -126,19 +126,13 @@ class Loop:
 
 
 def regulate(pump, output, loop, rng, offsets, ratio_errors, slots=400, settle=100):
-    """Skip-mode regulation slot by slot, one column per sample.
-
-    Every slot starts with a strobe. A slot fires when VOUT plus the comparator noise is below
-    the threshold, and its packet lands once the decision has resolved. Returns the average
-    output and the peak-to-peak ripple over the slots after settle.
-    """
+    """Average output and peak-to-peak ripple of skip-mode regulation, one column per sample."""
     offsets = np.atleast_1d(np.asarray(offsets, dtype=float))
     ratio_errors = np.atleast_1d(np.asarray(ratio_errors, dtype=float))
     threshold = loop.threshold(offsets, ratio_errors)
-    lag = min(loop.delay, SLOT)
-    later = int(loop.delay // SLOT)
-    if later:
+    if loop.delay >= SLOT:
         raise ModelError("the comparator resolves more than one slot after its strobe")
+    lag = loop.delay
 
     vout = threshold.copy()
     area = np.zeros_like(vout)

@@ -1,0 +1,5 @@
+# Model bench: planted divider fault lost the comparator trip
+
+The first run of the planted fault divider_unit_short ended in an error of the model bench, not in a failed row. With one unit resistor of 64 bypassed, FB is 15/63 of VOUT and the comparator trips near VOUT = 4.2 V, while the comparator benches ramped VOUT only from 3.968 to 4.032 V (FB within 8 mV of VREF at a ratio of exactly 1/4). FIRE never fell, the trip measurement failed, and signoff counts a crash as no catch.
+
+The comparator and mismatch benches now centre their VOUT ramp on VREF divided by the ratio that the divider bench of the same run has just measured. A wrong ratio then moves the trip point, and the model regulates where the circuit would.
