@@ -185,7 +185,7 @@ cwireBias nbias 0 30f
 .control
 set num_threads=1
 save v(fire) v(fb) v(vout) v(strobe)
-tran 0.5n {ramp_end + SLOT:.4g}
+tran 0.25n {ramp_end + SLOT:.4g}
 let vhalf = 0.5*vecmax(v(strobe))
 meas tran fb_hold_v find v(fb) at=250n
 meas tran vout_hold_v find v(vout) at=250n
