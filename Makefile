@@ -6,7 +6,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout plot rule-check clean tt test crossings tolerance sequencer flow cosim cosim-demo plots plots-rise plots-regulation plots-stress
+.PHONY: all netlists layout plot rule-check clean tt test crossings tolerance model-fault sequencer flow cosim cosim-demo plots plots-rise plots-regulation plots-stress
 
 all: netlists layout
 
@@ -70,6 +70,10 @@ build/tolerance/%.log: netlists
 	for corner in $(TOLERANCE_CORNERS); do \
 	  signoff sim sweeps/tolerance.toml $* --corner $$corner || echo "$* $$corner: run failed"; \
 	done > $@ 2>&1
+
+# the model's planted divider fault, with the model bench run clean and faulty at 1.08 V
+model-fault: netlists layout
+	signoff run sweeps/model_fault.toml --only faults -j 3
 
 # datasheet plots: each bench runs at its corners, and doc/plots.py reads its folder in build/signoff
 PLOT_JOBS ?= 2

@@ -14,7 +14,7 @@ Lunboost is a regulated 4.0 V program-voltage charge pump for embedded NVM on IH
 
 ## Results
 
-Figures from the sign-off run of commit 9b2ff0b (`.ci/run` on a clean clone with an empty HOME, 2026-12-24, 61 minutes on 8 cores). The pump core is the netlist extracted from its layout (capacitance only), every other block is its schematic with estimated wire loads, and the rise and stress benches drive EN and DIS through the co-simulated sequencer. No figure comes from the model yet. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), at the supply named where a row sets its own.
+Figures from the sign-off run of commit 9b2ff0b (`.ci/run` on a clean clone with an empty HOME, 2026-12-24, 61 minutes on 8 cores). The pump core is the netlist extracted from its layout (capacitance only), every other block is its schematic with estimated wire loads, and the rise and stress benches drive EN and DIS through the co-simulated sequencer. The rows of the Python model come from a later run of the model bench alone, `signoff sim signoff/lunboost.toml model --corner tt,slow,fast -j 3` of commit 85b5e6c, which also ran the transistor rise for its comparison (Lunboost behavioural model document). Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), at the supply named where a row sets its own.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -38,9 +38,13 @@ Figures from the sign-off run of commit 9b2ff0b (`.ci/run` on a clean clone with
 | sequencer bench and reset test failures | 0 | 0 | | | met |
 | sequencer setup and hold slack, slow and fast libraries, 5% derate | at least 0 ns | 59.16 ns, 0.105 ns | | | met |
 | sequencer routing and antenna violations | 0 | 0 | | | met |
-| model rise time against the transistors | at most 15% | | | | pending, the model is not in the project yet |
+| model rise time against the transistor rise of the same run (model_rise) | at most 15% | 3.44% | 3.92% | 1.83% | met |
+| rise time to 3.84 V, model and transistors in the model bench | | 4.604 and 4.767 us | 5.208 and 5.421 us | 4.480 and 4.564 us | figures |
+| regulated average of the model at 1.08 V (model_vout_avg) | 3.84 to 4.16 V | 4.017 V | 4.019 V | 4.013 V | met |
+| ripple of the model at 1.08 V | | 63.5 mV | 60.8 mV | 47.9 mV | figure |
+| model yield of 1000 samples at 1.08 V (model_yield, stretch) | at least 99.5% | 100% | 100% | 100% | met |
 
-The run ended in SIGNOFF FAIL only because five rows were still on the pending list while met (the rise rows and branch_exclusive_stress); they have been taken off, so the same run now ends in SIGNOFF OPEN, not SIGNOFF PASS, with the model row and the project items of signoff/pending open. The same commit's `signoff run signoff/cp_core.toml` ended in SIGNOFF PASS: no violation of the kit's DRC deck, an LVS match, the planted layout fault caught, and the extracted core alone gave the unloaded output of 5.67, 5.73 and 5.58 V at tt, slow and fast (document: Pump core layout). Both planted circuit and logic faults were caught.
+The run ended in SIGNOFF FAIL only because five rows were still on the pending list while met (the rise rows and branch_exclusive_stress); they have been taken off, so the same run now ends in SIGNOFF OPEN, not SIGNOFF PASS, with the project items of signoff/pending open. The same commit's `signoff run signoff/cp_core.toml` ended in SIGNOFF PASS: no violation of the kit's DRC deck, an LVS match, the planted layout fault caught, and the extracted core alone gave the unloaded output of 5.67, 5.73 and 5.58 V at tt, slow and fast (document: Pump core layout). Both planted circuit and logic faults were caught. The divider fault that moves the model's regulated average (tests/faults/divider_unit_short.patch) was added later with the model, whose rows were met in the run of commit 85b5e6c, and is reported in the Lunboost behavioural model document.
 
 In the stress bench the largest pair is a stage-5 NMOS at tt (1.389 V), a main NMOS at slow and the discharge stack at fast. The well junctions of the core reach 0.90 to 1.02 V forward in the power-up and rise (vfwd_v), a figure that the stage bench with the kit's isolation box quantifies (design note: Pump core: well junctions). The 30 mismatch samples give a comparator offset sigma of 1.95 mV and a divider ratio sigma of 0.16% (1557 ppm). The routed sequencer adds about 19.8 uA (flow bench, OpenSTA's default activity), which no ngspice run includes, so the IP draws about 135 uA in regulation. The crossings of the ranges are recorded in the design note on crossings, and the solver tolerance study in the design note on the whole-circuit time step.
 
@@ -62,7 +66,7 @@ In the stress bench the largest pair is a stage-5 NMOS at tt (1.389 V), a main N
 
 `make` builds every netlist from the xschem sheets into build/xschem/.
 
-The sequencer and its use in ngspice are described in the Sequencer document, and the IP as a whole in the Datasheet document.
+The sequencer and its use in ngspice are described in the Sequencer document, the IP as a whole in the Datasheet document, and the Python model of ripple, rise time and regulation error (model/lunboost.py) and its bench (model/bench.py) in the Lunboost behavioural model document.
 
 ## Ports
 
@@ -79,7 +83,7 @@ The sequencer and its use in ngspice are described in the Sequencer document, an
 
 ## Running
 
-On a machine with the tools below, `make tt` builds the netlists and the sequencer's co-simulation image and runs the whole pump from enable at the typical corner, printing its figures. `make test` builds everything, the drawn core and the co-simulation image of the sequencer included, runs the measurement tests and then the whole sign-off, and is what CI runs (`.ci/run`). `make layout` draws the pump core in Magic (build/layout/cp_core.mag and cp_core.gds), `make plot` renders it to doc/img/cp_core_layout.png, and `make rule-check` measures the latch-up tie distance and the wide-line spacing on its GDS with the project's own script (layout/rule_check.py). `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (slow process at 1.32 V and 85 C, fast process at 1.08 V and -20 C, and each process corner with the other extreme of the passives), which sweeps/crossings.toml defines, and leaves its logs in build/crossings/. `make tolerance` runs the whole-circuit benches at ten times tighter solver tolerances (sweeps/tolerance.toml). Neither is part of CI.
+On a machine with the tools below, `make tt` builds the netlists and the sequencer's co-simulation image and runs the whole pump from enable at the typical corner, printing its figures. `make test` builds everything, the drawn core and the co-simulation image of the sequencer included, runs the measurement tests and then the whole sign-off, and is what CI runs (`.ci/run`). `make layout` draws the pump core in Magic (build/layout/cp_core.mag and cp_core.gds), `make plot` renders it to doc/img/cp_core_layout.png, and `make rule-check` measures the latch-up tie distance and the wide-line spacing on its GDS with the project's own script (layout/rule_check.py). `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (slow process at 1.32 V and 85 C, fast process at 1.08 V and -20 C, and each process corner with the other extreme of the passives), which sweeps/crossings.toml defines, and leaves its logs in build/crossings/. `make tolerance` runs the whole-circuit benches at ten times tighter solver tolerances (sweeps/tolerance.toml). Neither is part of CI. `make model-fault` runs the model's planted divider fault through signoff's fault check on sweeps/model_fault.toml, which holds only the model bench, its 1.08 V row and that fault, so the clean rerun that the check needs stays short. CI runs the same fault in the whole sign-off.
 
 `make plots` runs the rise, regulation and stress benches with `signoff sim` and writes the datasheet's plots to doc/img/ with doc/plots.py, which needs matplotlib besides numpy. Each bench's run, commit and command are kept in build/plots/, and `make plots-regulation` (or plots-rise, plots-stress) redoes one of them.
 
@@ -109,6 +113,7 @@ CPU time per run of each bench, from ngspice's total analysis time in the sign-o
 | core_unloaded (signoff/cp_core.toml) | tt, slow, fast at 1.08 V | 47 to 51 s (run of a3c27d3) | vout_v, vout_rise_v, drift_mv, edges, turn-off, overlap |
 | stage | none in CI (no row) | about 6 s | kick_ratio, well_forward_v, junction_loss_pct, stage_vmax_v |
 | comparator | none in CI (no row) | | resolve time, offset |
+| model (run of 85b5e6c) | tt, slow, fast, and each at 1.08 V | 1096, 1594 and 1031 s at tt, slow and fast, of which the transistor rise 813, 1068 and 761 s; 491, 622 and 503 s at 1.08 V | rise_us, rise_transistor_us, rise_error_pct, vout_avg_v, ripple_mv, yield_pct (1.08 V), fitted pump and loop figures, cpu_s per deck |
 
 The spec group of that run took 3384 s of wall time on 8 cores and the whole of `.ci/run` 61 minutes, over the 30 minute aim. The rise and stress benches drive the pump's EN and DIS through the sequencer, whose synthesised netlist runs in Icarus through d_cosim, with FIRE and IDLE fed back to it (Sequencer document, Whole-circuit use).
 
