@@ -126,4 +126,11 @@ The CPU times were taken while other simulations shared the 8 cores. The bench t
 
 ## Planted fault
 
-The fault divider_unit_short (tests/faults/divider_unit_short.patch) mislabels the lower end of the bottom divider section, so one unit resistor of 64 is bypassed and FB takes 15/63 of VOUT. The model's regulated average then lies near 4.2 V, and the project's row model_vout_avg (3.84 to 4.16 V at 1.08 V) fails.
+The fault divider_unit_short (tests/faults/divider_unit_short.patch) mislabels the lower end of the bottom divider section, so one unit resistor of 64 is bypassed and FB takes 15/63 of VOUT. The divider bench then measures a ratio of 0.2380, the comparator benches centre their ramps on it, and the model regulates near 4.2 V, so the project's row model_vout_avg (3.84 to 4.16 V at 1.08 V) fails. The fault is an entry of signoff/lunboost.toml, whose fault check first reruns every row clean. `make model-fault` runs it on sweeps/model_fault.toml, which holds only the model bench, that row and the fault.
+
+| run | tt, 1.08 V | slow, 1.08 V | fast, 1.08 V | result |
+|---|---|---|---|---|
+| clean | 4.017 V | 4.019 V | 4.013 V | row met |
+| divider_unit_short | 4.217 V | 4.218 V | 4.212 V | row failed, fault caught |
+
+Both rows of the table come from `signoff run --only faults -j 3` with the code of commit 85b5e6c and the configuration that sweeps/model_fault.toml holds, which took 1196 s of wall time.
