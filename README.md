@@ -47,6 +47,8 @@ Figures from the sign-off run of commit 9b2ff0b (`.ci/run` on a clean clone with
 
 The run ended in SIGNOFF FAIL only because five rows were still on the pending list while met (the rise rows and branch_exclusive_stress); they have been taken off, so the same run now ends in SIGNOFF OPEN, not SIGNOFF PASS, with the project items of signoff/pending open. The same commit's `signoff run signoff/cp_core.toml` ended in SIGNOFF PASS: no violation of the kit's DRC deck, an LVS match, the planted layout fault caught, and the extracted core alone gave the unloaded output of 5.67, 5.73 and 5.58 V at tt, slow and fast (document: Pump core layout). Both planted circuit and logic faults were caught. The divider fault that moves the model's regulated average (tests/faults/divider_unit_short.patch) was added later with the model, whose rows were met in the run of commit 85b5e6c, and is reported in the Lunboost behavioural model document.
 
+The sign-off run of commit 521d0eb (`.ci/run` on a clean clone with an empty HOME, 2026-12-25, 63 minutes on 8 cores), with the model and the clock-gated sequencer, ended in SIGNOFF PASS for both configurations. Every row was met, with the same figures as the table above to the printed digits for the transistor rows. The model rows gave a rise error of 3.44, 3.92 and 1.83%, a regulated average of 4.017, 4.019 and 4.013 V at 1.08 V and a yield of 100%, and the sequencer rows a setup slack of 59.13 ns, a hold slack of 0.109 ns and 2.26 uA. The planted logic, circuit and layout faults were caught. The items of signoff/pending are the project's own and stay open.
+
 In the stress bench the largest pair is a stage-5 NMOS at tt (1.389 V), a main NMOS at slow and the discharge stack at fast. The well junctions of the core reach 0.90 to 1.02 V forward in the power-up and rise (vfwd_v), a figure that the stage bench with the kit's isolation box quantifies (design note: Pump core: well junctions). The 30 mismatch samples give a comparator offset sigma of 1.95 mV and a divider ratio sigma of 0.16% (1557 ppm). The routed sequencer adds 2.26 uA in regulation at the typical library and 1.2 V (flow bench, commit 316fb2a, activity from a gate-level simulation of the routed netlist), which no ngspice run includes, so the IP draws about 118 uA in regulation. The crossings of the ranges are recorded in the design note on crossings, and the solver tolerance study in the design note on the whole-circuit time step.
 
 ## Blocks
@@ -84,7 +86,7 @@ The sequencer and its use in ngspice are described in the Sequencer document, th
 
 ## Running
 
-On a machine with the tools below, `make tt` builds the netlists and the sequencer's co-simulation image and runs the whole pump from enable at the typical corner, printing its figures. `make test` builds everything, the drawn core and the co-simulation image of the sequencer included, runs the measurement tests and then the whole sign-off, and is what CI runs (`.ci/run`). `make layout` draws the pump core in Magic (build/layout/cp_core.mag and cp_core.gds), `make plot` renders it to doc/img/cp_core_layout.png, and `make rule-check` measures the latch-up tie distance and the wide-line spacing on its GDS with the project's own script (layout/rule_check.py). `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (slow process at 1.32 V and 85 C, fast process at 1.08 V and -20 C, and each process corner with the other extreme of the passives), which sweeps/crossings.toml defines, and leaves its logs in build/crossings/. `make tolerance` runs the whole-circuit benches at ten times tighter solver tolerances (sweeps/tolerance.toml). Neither is part of CI. `make model-fault` runs the model's planted divider fault through signoff's fault check on sweeps/model_fault.toml, which holds only the model bench, its 1.08 V row and that fault, so the clean rerun that the check needs stays short. CI runs the same fault in the whole sign-off.
+On a machine with the tools below, `make tt` builds the netlists and the sequencer's co-simulation image and runs the whole pump from enable at the typical corner, printing its figures. `make test` builds everything, the drawn core and the co-simulation image of the sequencer included, runs the measurement tests and then the whole sign-off, and is what CI runs (`.ci/run`). `make layout` draws the pump core in Magic (build/layout/cp_core.mag and cp_core.gds), `make plot` renders it to doc/img/cp_core_layout.png, and `make rule-check` measures the latch-up tie distance and the wide-line spacing on its GDS with the project's own script (layout/rule_check.py). `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (slow process at 1.32 V and 85 C, fast process at 1.08 V and -20 C, and each process corner with the other extreme of the passives), which sweeps/crossings.toml defines, and leaves its logs in build/crossings/. `make tolerance` runs the whole-circuit benches at ten times tighter solver tolerances (sweeps/tolerance.toml). Neither is part of CI. `make model-fault` runs the model's planted divider fault through signoff's fault check on sweeps/model_fault.toml, which holds only the model bench, its 1.08 V row and that fault, so the clean rerun that the check needs stays short. The fault is not yet an entry of signoff/lunboost.toml, so CI does not run it.
 
 `make plots` runs the rise, regulation and stress benches with `signoff sim` and writes the datasheet's plots to doc/img/ with doc/plots.py, which needs matplotlib besides numpy. Each bench's run, commit and command are kept in build/plots/, and `make plots-regulation` (or plots-rise, plots-stress) redoes one of them.
 
@@ -116,7 +118,7 @@ CPU time per run of each bench, from ngspice's total analysis time in the sign-o
 | comparator | none in CI (no row) | | resolve time, offset |
 | model (run of 85b5e6c) | tt, slow, fast, and each at 1.08 V | 1096, 1594 and 1031 s at tt, slow and fast, of which the transistor rise 813, 1068 and 761 s; 491, 622 and 503 s at 1.08 V | rise_us, rise_transistor_us, rise_error_pct, vout_avg_v, ripple_mv, yield_pct (1.08 V), fitted pump and loop figures, cpu_s per deck |
 
-The spec group of that run took 3384 s of wall time on 8 cores and the whole of `.ci/run` 61 minutes, over the 30 minute aim. The rise and stress benches drive the pump's EN and DIS through the sequencer, whose synthesised netlist runs in Icarus through d_cosim, with FIRE and IDLE fed back to it (Sequencer document, Whole-circuit use).
+The spec group of that run took 3384 s of wall time on 8 cores and the whole of `.ci/run` 61 minutes, over the 30 minute aim. In the run of commit 521d0eb the spec group took 3522 s and `.ci/run` 3760 s, with the model bench at 1015, 1315 and 947 s of CPU at tt, slow and fast and 417, 487 and 400 s at 1.08 V. The rise and stress benches drive the pump's EN and DIS through the sequencer, whose synthesised netlist runs in Icarus through d_cosim, with FIRE and IDLE fed back to it (Sequencer document, Whole-circuit use).
 
 ## Design notes
 

@@ -78,7 +78,7 @@ The tighter rise at tt took 3127 s of CPU, twice the project's. At slow the tigh
 
 ## Tolerance study on the circuit with the drawn core and the sequencer
 
-The study was repeated on the circuit of commit db3866a (the comparator and phase generator wire loads, the READY latch preset and the clock-gated sequencer), with the same two sets of options. The project's figures of regulation come from `signoff sim` of commit 2be1763, whose analog netlist is the same.
+The study was repeated on the circuit of commit db3866a (the comparator and phase generator wire loads, the READY latch preset and the clock-gated sequencer), with the same two sets of options. The project's figures of regulation come from `signoff sim` of commit 2be1763, and those of unloaded and stress from the sign-off run of commit 521d0eb, whose analog netlists are the same.
 
 | bench, corner | figure | project options | tighter | tenth of the margin |
 |---|---|---|---|---|
@@ -93,8 +93,13 @@ The study was repeated on the circuit of commit db3866a (the comparator and phas
 | regulation, fast | idiv_ua | 0.87670 uA | 0.87659 uA | 0.012 uA |
 | regulation, fast at 1.0 V | vout_avg_v | 4.00778 V | 4.00782 V | 14.8 mV |
 | regulation, slow and fast | edge_min_ns, edge_max_ns | 0.144 and 1.836 ns, 0.127 and 1.379 ns | 0.144 and 1.852 ns, 0.127 and 1.389 ns | no row |
+| unloaded, slow at 1.08 V (extracted core) | vout_v | 5.6158 V | 5.6159 V | 0.112 V |
+| unloaded, fast at 1.08 V (extracted core) | vout_v | 5.5310 V | 5.5311 V | 0.103 V |
+| stress, tt at 1.32 V | vmax_v | 1.3890 V | 1.3895 V | 6.1 mV |
+| stress, tt at 1.32 V | vmax_nmos_v | 1.3789 V | 1.3781 V | 7.1 mV |
+| stress, tt at 1.32 V | vmax_stack_v | 1.3535 V | 1.3535 V | 9.7 mV |
 
-The operating point of the rise bench at slow still fails at the tighter options (gmin stepping, source stepping and the transient operating point, every node NaN), while the preset operating point of the regulation bench at slow now converges there. The rise at slow therefore still has no tighter figure.
+The operating point of the rise bench at slow still fails at the tighter options (gmin stepping, source stepping and the transient operating point, every node NaN), while the preset operating point of the regulation bench at slow now converges there. The rise at slow therefore still has no tighter figure. The stress sequence at tt took 5152 s of CPU at the tighter options, and it has not been run at slow and fast. The largest difference so far is 0.8 mV on the NMOS stress peak, about a tenth of the tenth that would count as a fault.
 
 ## With the sequencer
 
