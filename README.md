@@ -47,7 +47,7 @@ Figures from the sign-off run of commit 9b2ff0b (`.ci/run` on a clean clone with
 
 The run ended in SIGNOFF FAIL only because five rows were still on the pending list while met (the rise rows and branch_exclusive_stress); they have been taken off, so the same run now ends in SIGNOFF OPEN, not SIGNOFF PASS, with the project items of signoff/pending open. The same commit's `signoff run signoff/cp_core.toml` ended in SIGNOFF PASS: no violation of the kit's DRC deck, an LVS match, the planted layout fault caught, and the extracted core alone gave the unloaded output of 5.67, 5.73 and 5.58 V at tt, slow and fast (document: Pump core layout). Both planted circuit and logic faults were caught. The divider fault that moves the model's regulated average (tests/faults/divider_unit_short.patch) was added later with the model, whose rows were met in the run of commit 85b5e6c, and is reported in the Lunboost behavioural model document.
 
-The sign-off run of commit 521d0eb (`.ci/run` on a clean clone with an empty HOME, 2026-12-25, 63 minutes on 8 cores), with the model and the clock-gated sequencer, ended in SIGNOFF PASS for both configurations. Every row was met, with the same figures as the table above to the printed digits for the transistor rows. The model rows gave a rise error of 3.44, 3.92 and 1.83%, a regulated average of 4.017, 4.019 and 4.013 V at 1.08 V and a yield of 100%, and the sequencer rows a setup slack of 59.13 ns, a hold slack of 0.109 ns and 2.26 uA. The planted logic, circuit and layout faults were caught. The items of signoff/pending are the project's own and stay open.
+The sign-off run of commit 521d0eb (`.ci/run` on a clean clone with an empty HOME, 2026-12-25, 63 minutes on 8 cores), with the model and the clock-gated sequencer, ended in SIGNOFF PASS for both configurations. Every row was met. The output at the end of the rise bench read 4.012, 3.999 and 4.011 V at tt, slow and fast, within 1.5 mV of the table above, and the other transistor figures of the table were the same to the printed digits. The model rows gave a rise error of 3.44, 3.92 and 1.83%, a regulated average of 4.017, 4.019 and 4.013 V at 1.08 V and a yield of 100%, and the sequencer rows a setup slack of 59.13 ns, a hold slack of 0.109 ns and 2.26 uA. The planted logic, circuit and layout faults were caught. The items of signoff/pending are the project's own and stay open.
 
 In the stress bench the largest pair is a stage-5 NMOS at tt (1.389 V), a main NMOS at slow and the discharge stack at fast. The well junctions of the core reach 0.90 to 1.02 V forward in the power-up and rise (vfwd_v), a figure that the stage bench with the kit's isolation box quantifies (design note: Pump core: well junctions). The 30 mismatch samples give a comparator offset sigma of 1.95 mV and a divider ratio sigma of 0.16% (1557 ppm). The routed sequencer adds 2.26 uA in regulation at the typical library and 1.2 V (flow bench, commit 316fb2a, activity from a gate-level simulation of the routed netlist), which no ngspice run includes, so the IP draws about 118 uA in regulation. The crossings of the ranges are recorded in the design note on crossings, and the solver tolerance study in the design note on the whole-circuit time step.
 
