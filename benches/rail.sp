@@ -6,10 +6,10 @@ vreference referencesource 0 1.0
 rreference referencesource vref 10k
 vbiassupply biassupply 0 {vdd}
 ibias biassupply nbias dc 2u pwl(0 2u 1.5u 2u 1.51u 0 7.5u 0 7.51u 2u)
-xbias nbias nbias 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+xbias nbias nbias 0 0 sg13_lv_nmos w=2u l=2u ng=1
 
 * NBIAS clamped to VSS in idle, as cp_bias does
-xbiasoff nbias idle 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xbiasoff nbias idle 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * idle from 1.5 to 7.5 us through a kit inverter
 vlogic logic 0 {vdd}
@@ -42,10 +42,12 @@ xdriverA pa da driverrail 0 cp_driver
 xdriverB pb db driverrail 0 cp_driver
 xdriverC pc dc driverrail 0 cp_driver_aux
 xdriverD pd dd driverrail 0 cp_driver_aux
-xloadA da 0 cap_cmim w=64.5u l=64.5u m=2
-xloadB db 0 cap_cmim w=64.5u l=64.5u m=2
-xloadC dc 0 cap_cmim w=18.3u l=18.3u m=1
-xloadD dd 0 cap_cmim w=18.3u l=18.3u m=1
+xloadA1 da 0 cap_cmim w=64.5u l=64.5u
+xloadA2 da 0 cap_cmim w=64.5u l=64.5u
+xloadB1 db 0 cap_cmim w=64.5u l=64.5u
+xloadB2 db 0 cap_cmim w=64.5u l=64.5u
+xloadC dc 0 cap_cmim w=18.3u l=18.3u
+xloadD dd 0 cap_cmim w=18.3u l=18.3u
 
 * the drivers draw C VRAIL per edge, so on average they load the rail as a resistor
 rload vrail 0 1e12

@@ -104,3 +104,7 @@ The operating point of the rise bench at slow still fails at the tighter options
 ## With the sequencer
 
 The rise and stress benches at tt now drive EN and DIS through the co-simulated sequencer, with xtrtol at 7 (design note: Co-simulation and the time-step control). With `signoff sim` the rise at tt (commit 2b5219e) and the stress sequence at tt and 1.32 V (commit 5a28de9) both ran to their ends, and the phase generator's first delay output switched without a stop. Only these two runs were made, so they do not show that the stop is gone.
+
+## Larger maximum step
+
+To shorten CI, the regulation bench at tt was run with a 2 ns maximum step in place of the 0.25 ns that the print step sets (`tran 0.25n 5u 0 2n`, commit 2be1763). It stopped with "timestep too small" at 3.51 us on vdd, after 20768 accepted and 9015 rejected points, so the 0.25 ns step stays and CI time stays open.
