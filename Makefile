@@ -59,7 +59,7 @@ build/crossings/%.log: netlists
 	  signoff sim sweeps/crossings.toml $* --corner $$corner || echo "$* $$corner: run failed"; \
 	done > $@ 2>&1
 
-TOLERANCE_BENCHES = rise regulation unloaded stress
+TOLERANCE_BENCHES = rise regulation unloaded stress reenable
 TOLERANCE_CORNERS = tt slow fast
 
 tolerance: $(TOLERANCE_BENCHES:%=build/tolerance/%.log)

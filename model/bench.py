@@ -251,12 +251,7 @@ def pump_deck(vout):
     return f"""
 {SOURCES}
 venable enableb 0 0
-xenable en enableb vdd 0 sg13g2_inv_1
-vdischarge dischargeb 0 {{vdd}}
-xdischarge dis dischargeb vdd 0 sg13g2_inv_1
-vfire fireb 0 0
-xfire fire fireb vdd 0 sg13g2_inv_1
-{PUMP_ONLY}
+{FIRING_PUMP}
 vhold hold 0 {vout}
 rhold hold vout 1
 
@@ -289,12 +284,7 @@ def enable_deck():
     return f"""
 {SOURCES}
 venable enableb 0 pwl(0 {{vdd}} 100n {{vdd}} 101n 0)
-xenable en enableb vdd 0 sg13g2_inv_1
-vdischarge dischargeb 0 {{vdd}}
-xdischarge dis dischargeb vdd 0 sg13g2_inv_1
-vfire fireb 0 0
-xfire fire fireb vdd 0 sg13g2_inv_1
-{PUMP_ONLY}
+{FIRING_PUMP}
 cload vout 0 20p
 bload vout 0 i=5u*tanh(max(v(vout), 0)/0.2)
 xdivider vout t3 t2 fb 0 cp_divider
@@ -348,6 +338,14 @@ xpump CLK EN DIS FIRE NBIAS PBIAS VDD VREF VOUT STROBE IDLE DISCHG VSS cp_pump
 .include {root}/spice/cp_pump.spice
 xdut clk en dis fire vdd vref vout 0 pump_only
 """.format(root=ROOT)
+
+# requests through kit inverters, every slot fired
+FIRING_PUMP = """xenable en enableb vdd 0 sg13g2_inv_1
+vdischarge dischargeb 0 {vdd}
+xdischarge dis dischargeb vdd 0 sg13g2_inv_1
+vfire fireb 0 0
+xfire fire fireb vdd 0 sg13g2_inv_1
+""" + PUMP_ONLY
 
 
 def nominal_vdd(corner):

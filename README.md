@@ -86,7 +86,7 @@ The sequencer and its use in ngspice are described in the Sequencer document, th
 
 ## Running
 
-On a machine with the tools below, `make tt` builds the netlists and the sequencer's co-simulation image and runs the whole pump from enable at the typical corner, printing its figures. `make test` builds everything, the drawn core and the co-simulation image of the sequencer included, runs the measurement tests and then the whole sign-off, and is what CI runs (`.ci/run`). `make layout` draws the pump core in Magic (build/layout/cp_core.mag and cp_core.gds), `make plot` renders it to doc/img/cp_core_layout.png, and `make rule-check` measures the latch-up tie distance and the wide-line spacing on its GDS with the project's own script (layout/rule_check.py). `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (slow process at 1.32 V and 85 C, fast process at 1.08 V and -20 C, and each process corner with the other extreme of the passives), which sweeps/crossings.toml defines, and leaves its logs in build/crossings/. `make tolerance` runs the whole-circuit benches at ten times tighter solver tolerances (sweeps/tolerance.toml). Neither is part of CI. `make model-fault` runs the model's planted divider fault through signoff's fault check on sweeps/model_fault.toml, which holds only the model bench, its 1.08 V row and that fault, so the clean rerun that the check needs stays short. The fault is not yet an entry of signoff/lunboost.toml, so CI does not run it.
+On a machine with the tools below, `make tt` builds the netlists and the sequencer's co-simulation image and runs the whole pump from enable at the typical corner, printing its figures. `make test` builds everything, the drawn core and the co-simulation image of the sequencer included, runs the measurement tests and then the whole sign-off, and is what CI runs (`.ci/run`). `make layout` draws the pump core in Magic (build/layout/cp_core.mag and cp_core.gds), `make plot` renders it to doc/img/cp_core_layout.png, and `make rule-check` measures the latch-up tie distance and the wide-line spacing on its GDS with the project's own script (layout/rule_check.py). `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (slow process at 1.32 V and 85 C, fast process at 1.08 V and -20 C, and each process corner with the other extreme of the passives), which sweeps/crossings.toml defines, and leaves its logs in build/crossings/. `make tolerance` runs the whole-circuit benches at ten times tighter solver tolerances (sweeps/tolerance.toml). Neither is part of CI. `make model-fault` runs the model's planted divider fault through signoff's fault check on sweeps/model_fault.toml, which holds only the model bench, its 1.08 V row and that fault, so the clean rerun that the check needs stays short. The same fault is also an entry of signoff/lunboost.toml, so CI runs it too.
 
 `make plots` runs the rise, regulation and stress benches with `signoff sim` and writes the datasheet's plots to doc/img/ with doc/plots.py, which needs matplotlib besides numpy. Each bench's run, commit and command are kept in build/plots/, and `make plots-regulation` (or plots-rise, plots-stress) redoes one of them.
 

@@ -126,7 +126,7 @@ The CPU times were taken while other simulations shared the 8 cores. The bench t
 
 ## Planted fault
 
-The fault divider_unit_short (tests/faults/divider_unit_short.patch) mislabels the lower end of the bottom divider section, so one unit resistor of 64 is bypassed and FB takes 15/63 of VOUT. The divider bench then measures a ratio of 0.2380, the comparator benches centre their ramps on it, and the model regulates near 4.2 V, so the project's row model_vout_avg (3.84 to 4.16 V at 1.08 V) fails. `make model-fault` runs it on sweeps/model_fault.toml, which holds only the model bench, that row and the fault, with the corners, options and extracted core of signoff/lunboost.toml. The fault is not yet an entry of signoff/lunboost.toml, so CI does not run it (pending item fault_circuit_model).
+The fault divider_unit_short (tests/faults/divider_unit_short.patch) mislabels the lower end of the bottom divider section, so one unit resistor of 64 is bypassed and FB takes 15/63 of VOUT. The divider bench then measures a ratio of 0.2380, the comparator benches centre their ramps on it, and the model regulates near 4.2 V, so the project's row model_vout_avg (3.84 to 4.16 V at 1.08 V) fails. `make model-fault` runs it on sweeps/model_fault.toml, which holds only the model bench, that row and the fault, with the corners, options and extracted core of signoff/lunboost.toml. The fault is also an entry of signoff/lunboost.toml, so the sign-off in CI runs it.
 
 | run | tt, 1.08 V | slow, 1.08 V | fast, 1.08 V | result |
 |---|---|---|---|---|

@@ -108,3 +108,22 @@ The rise and stress benches at tt now drive EN and DIS through the co-simulated 
 ## Larger maximum step
 
 To shorten CI, the regulation bench at tt was run with a 2 ns maximum step in place of the 0.25 ns that the print step sets (`tran 0.25n 5u 0 2n`, commit 2be1763). It stopped with "timestep too small" at 3.51 us on vdd, after 20768 accepted and 9015 rejected points, so the 0.25 ns step stays and CI time stays open.
+
+## Tolerance study completed for the stress sequence and the rise at slow
+
+The stress sequence at slow and fast was run with `signoff sim sweeps/tolerance.toml stress` on commit 5e0dd84, whose analog netlists are those of the sign-off run of commit 521d0eb that gives the project-option figures. The rise at slow cannot start at the tighter options, because every operating-point method ends in NaN there. It converges with reltol 1e-5 alone and with abstol 1e-10 and vntol 1e-6 alone, and fails only with all three, even from a .nodeset of the converged solution. Its tighter run was therefore made by hand: the state at the first time point of a run at reltol 1e-5 (project abstol and vntol) was written as .ic lines for every node, and the deck at the full tighter options ran from it with uic. The first state is thus an operating point to reltol 1e-5, and every step after it is at the tighter options.
+
+| bench, corner | figure | project options | tighter | tenth of the margin |
+|---|---|---|---|---|
+| rise, slow | vout_end_v | 3.99950 V | 4.00105 V | 16.0 mV |
+| rise, slow | rise_us | 5.42054 us | 5.42064 us | 0.66 us |
+| rise, slow | ready_us, vrail_min_v | 5.90003 us, 0.93685 V | 5.90001 us, 0.93687 V | no row |
+| stress, slow at 1.32 V | vmax_v | 1.3730 V | 1.3726 V | 7.7 mV |
+| stress, slow at 1.32 V | vmax_nmos_v | 1.3730 V | 1.3726 V | 7.7 mV |
+| stress, slow at 1.32 V | vmax_pmos_v, vmax_aux_v | 1.3298 V | 1.3298 V | 12.0 mV |
+| stress, slow at 1.32 V | vmax_stack_v | 1.3602 V | 1.3648 V | 9.0 mV |
+| stress, fast at 1.32 V | vmax_v, vmax_stack_v | 1.3566 V | 1.3565 V | 9.3 mV |
+| stress, fast at 1.32 V | vmax_nmos_v | 1.2707 V | 1.2701 V | 17.9 mV |
+| stress, fast at 1.32 V | vmax_pmos_v, vmax_aux_v | 1.3138 V | 1.3148 V | 13.6 mV |
+
+The largest difference is the discharge stack's peak at slow, 4.6 mV, about half the tenth of its margin, so no compared figure counts as a fault. The tighter runs took 3010 s (rise, slow), 4240 s (stress, slow) and 3857 s (stress, fast) of CPU, against 2196, 2520 and 2431 s at the project's options.
