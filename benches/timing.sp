@@ -44,9 +44,15 @@ xloadb ob 0 cap_cmim w=64.5u l=64.5u m=2
 xloadc oc 0 cap_cmim w=18.3u l=18.3u m=1
 xloadd od 0 cap_cmim w=18.3u l=18.3u m=1
 
+* main drivers into the light load of the drawn core, where the pumped nodes float through most of the edge
+xdrvla pa ola vrail 0 cp_driver
+xdrvlb pb olb vrail 0 cp_driver
+xloadla ola 0 cap_cmim w=14u l=14u m=1
+xloadlb olb 0 cap_cmim w=14u l=14u m=1
+
 .control
 set num_threads=1
-save oa ob oc od idle dischg strobe xgen.gap vlogic vrail biasset biassense nbias i(vdd) i(vgenrail)
+save oa ob oc od ola olb idle dischg strobe xgen.gap vlogic vrail biasset biassense nbias i(vdd) i(vgenrail)
 tran 0.1n 2000n uic
 
 * thresholds on the rail as it runs
@@ -65,6 +71,8 @@ let edgemin = 1e3
 let ovl = 1e3
 let mrise = 0
 let mfall = 0
+let lrise = 0
+let lfall = 0
 let afall = 0
 let arise = 0
 let alt_errors = 0
@@ -90,6 +98,10 @@ while slot < 12
     meas tran f10 when v(oa)=$&low fall=1 td=$&start
     meas tran r10 when v(oc)=$&low rise=1 td=$&start
     meas tran r90 when v(oc)=$&high rise=1 td=$&start
+    meas tran l10 when v(olb)=$&low rise=1 td=$&start
+    meas tran l90 when v(olb)=$&high rise=1 td=$&start
+    meas tran k90 when v(ola)=$&high fall=1 td=$&start
+    meas tran k10 when v(ola)=$&low fall=1 td=$&start
     let branch = 2
   else
     let gap = ra - fb
@@ -102,6 +114,10 @@ while slot < 12
     meas tran f10 when v(ob)=$&low fall=1 td=$&start
     meas tran r10 when v(od)=$&low rise=1 td=$&start
     meas tran r90 when v(od)=$&high rise=1 td=$&start
+    meas tran l10 when v(ola)=$&low rise=1 td=$&start
+    meas tran l90 when v(ola)=$&high rise=1 td=$&start
+    meas tran k90 when v(olb)=$&high fall=1 td=$&start
+    meas tran k10 when v(olb)=$&low fall=1 td=$&start
     let branch = 1
   end
   if branch = last
@@ -125,6 +141,18 @@ while slot < 12
   end
   if a90 - m50 < ovl
     let ovl = a90 - m50
+  end
+  if l90 - l10 < edgemin
+    let edgemin = l90 - l10
+  end
+  if k10 - k90 < edgemin
+    let edgemin = k10 - k90
+  end
+  if l90 - l10 > lrise
+    let lrise = l90 - l10
+  end
+  if k10 - k90 > lfall
+    let lfall = k10 - k90
   end
   if m90 - m10 > mrise
     let mrise = m90 - m10
@@ -159,6 +187,8 @@ while slot < 12
 end
 
 meas tran iavg avg i(vdd) from=720n to=1320n
+meas tran light_min min v(ola) from=720n to=1320n
+meas tran light_max max v(ola) from=720n to=1320n
 meas tran igenrail avg i(vgenrail) from=720n to=1320n
 
 * delay bias start-up, from NBIAS rising to BIASSET within 1% of its value while firing
@@ -223,6 +253,8 @@ let turnoff_max_ns = toffmax*1e9
 let overlap_ns = ovl*1e9
 let main_rise_ns = mrise*1e9
 let main_fall_ns = mfall*1e9
+let main_light_rise_ns = lrise*1e9
+let main_light_fall_ns = lfall*1e9
 let aux_fall_ns = afall*1e9
 let aux_rise_ns = arise*1e9
 let idd_ua = -iavg*1e6
@@ -244,11 +276,21 @@ echo "turnoff_max_ns = $&turnoff_max_ns"
 echo "overlap_ns = $&overlap_ns"
 echo "main_rise_ns = $&main_rise_ns"
 echo "main_fall_ns = $&main_fall_ns"
+echo "main_light_rise_ns = $&main_light_rise_ns"
+echo "main_light_fall_ns = $&main_light_fall_ns"
+echo "main_light_min_v = $&light_min"
+echo "main_light_max_v = $&light_max"
 echo "aux_fall_ns = $&aux_fall_ns"
 echo "aux_rise_ns = $&aux_rise_ns"
 let edge_max_ns = main_rise_ns
 if main_fall_ns > edge_max_ns
   let edge_max_ns = main_fall_ns
+end
+if main_light_rise_ns > edge_max_ns
+  let edge_max_ns = main_light_rise_ns
+end
+if main_light_fall_ns > edge_max_ns
+  let edge_max_ns = main_light_fall_ns
 end
 if aux_fall_ns > edge_max_ns
   let edge_max_ns = aux_fall_ns

@@ -26,7 +26,8 @@ C {lab_pin.sym} 420 30 0 1 {name=l9 lab=n2}
 C {lab_pin.sym} 420 -30 0 1 {name=l10 lab=VRAIL}
 C {lab_pin.sym} 380 0 0 0 {name=l11 lab=n1}
 C {lab_pin.sym} 420 0 0 1 {name=l12 lab=VRAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MN2 l=6u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.15u/6u: holds the auxiliary fall about 2 ns later, until the main ramp has passed its mid-point} 460 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 170 0 1 {name=l13 lab=n2}
 C {lab_pin.sym} 420 230 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 380 200 0 0 {name=l15 lab=n1}
