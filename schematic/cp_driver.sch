@@ -70,7 +70,7 @@ T {clears PSENSE while IN is low} 860 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 700 0 0 {name=CSP model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 670 0 0 {name=l41 lab=psense}
 C {lab_pin.sym} 1200 730 0 0 {name=l42 lab=VSS}
-T {6 fF: keeps the dynamic PSENSE within 0.15 V of the rails against the coupling of MPF} 1240 680 0 0 0.2 0.2 {}
+T {6 fF: keeps the coupling of MPF and MNF2 on the floating sense nodes to about 0.25 V beyond the rails} 1240 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MNU l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l43 lab=ngate}
 C {lab_pin.sym} 20 1230 0 1 {name=l44 lab=VSS}
