@@ -37,4 +37,4 @@ A hand-run deck of one driver on a 0.97 V rail, with 0.5 ns input edges and one 
 | tt | 0.95 | 3.29 | 12.82 | 15.43 |
 | fast | 0.98 | 3.15 | 11.66 | 14.12 |
 
-Each driver draws about 2.3 to 2.6 pC more per period, mostly the two Miller capacitors (about 1 pC) and the wider output gates and ramp devices. At 5 M periods per second for each main driver (worst-case firing) this adds about 25 uA for the pair. In regulation the regulation bench at tt gives idd_ua 134.7 uA on commit 7091bd4 against 115.6 uA on commit 4f81aa4, and 171.4 uA against 147.4 uA at the 1.0 V supply, so the supply current rises by 19 to 24 uA. The fast corner, at 162 uA before, is expected near 185 uA and has not been run.
+Each driver draws about 2.3 to 2.6 pC more per period, mostly the two Miller capacitors (about 1 pC) and the wider output gates and ramp devices. At 5 M periods per second for each main driver (worst-case firing) this adds about 25 uA for the pair. In regulation the regulation bench at tt gives idd_ua 134.7 uA on commit 7091bd4 against 115.6 uA on commit 4f81aa4, and 171.4 uA against 147.4 uA at the 1.0 V supply, so the supply current rises by 19 to 24 uA. At fast the regulation bench gave 162.4 uA on commit db3866a (design note on the whole-circuit time step), so about 185 uA can be expected there. The fast corner has not been run with this driver.
