@@ -52,9 +52,15 @@ meas tran rail_v avg v(xdut.xpump.vrail) from=2u to=5u
 let low = 0.1*rail_v
 let mid = 0.5*rail_v
 let high = 0.9*rail_v
-let edge_min = 1
-let edge_max = 0
+let main_min = 1
+let main_max = 0
+let aux_min = 1
+let aux_max = 0
+let index = 0
 foreach phase da db dc dd
+  let index = index + 1
+  let phase_min = 1
+  let phase_max = 0
   let k = 1
   while k <= 3
     meas tran t50 when v(xdut.xpump.$phase)=$&mid rise=$&k td=2u
@@ -62,29 +68,50 @@ foreach phase da db dc dd
     meas tran t10 when v(xdut.xpump.$phase)=$&low rise=last from=$&before to=$&t50
     meas tran t90 when v(xdut.xpump.$phase)=$&high rise=1 td=$&t50
     let edge = t90 - t10
-    if edge < edge_min
-      let edge_min = edge
+    if edge < phase_min
+      let phase_min = edge
     end
-    if edge > edge_max
-      let edge_max = edge
+    if edge > phase_max
+      let phase_max = edge
     end
     meas tran t50 when v(xdut.xpump.$phase)=$&mid fall=$&k td=2u
     let before = t50 - 20n
     meas tran t90 when v(xdut.xpump.$phase)=$&high fall=last from=$&before to=$&t50
     meas tran t10 when v(xdut.xpump.$phase)=$&low fall=1 td=$&t50
     let edge = t10 - t90
-    if edge < edge_min
-      let edge_min = edge
+    if edge < phase_min
+      let phase_min = edge
     end
-    if edge > edge_max
-      let edge_max = edge
+    if edge > phase_max
+      let phase_max = edge
     end
     let k = k + 1
   end
+
+  * da and db are the main phases, dc and dd the auxiliary ones
+  if index <= 2
+    if phase_min < main_min
+      let main_min = phase_min
+    end
+    if phase_max > main_max
+      let main_max = phase_max
+    end
+  else
+    if phase_min < aux_min
+      let aux_min = phase_min
+    end
+    if phase_max > aux_max
+      let aux_max = phase_max
+    end
+  end
 end
-let edge_min_ns = edge_min*1e9
-let edge_max_ns = edge_max*1e9
-print edge_min_ns edge_max_ns
+let main_edge_min_ns = main_min*1e9
+let main_edge_max_ns = main_max*1e9
+let aux_edge_min_ns = aux_min*1e9
+let aux_edge_max_ns = aux_max*1e9
+let edge_min_ns = (main_min lt aux_min) * main_edge_min_ns + (main_min ge aux_min) * aux_edge_min_ns
+let edge_max_ns = (main_max gt aux_max) * main_edge_max_ns + (main_max le aux_max) * aux_edge_max_ns
+print edge_min_ns edge_max_ns main_edge_min_ns main_edge_max_ns aux_edge_min_ns aux_edge_max_ns
 rusage
 .endc
 .end

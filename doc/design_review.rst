@@ -145,5 +145,5 @@ Each entry is a case that was worked through the plan against the requirements b
    * - C5
      - In the drawn core the pumped nodes float until a main PMOS or a receiving NMOS conducts, so a main driver sees about 0.3 pF during its edge against the 12.6 pF lumped load of the timing bench. In the whole circuit the main phases switch in 0.13 to 0.14 ns and the auxiliary phases in up to 1.4 to 1.8 ns (10 to 90%, regulation bench at tt, slow and fast, commit 2be1763), against the architecture's 2 to 4 ns. The auxiliary fall then starts after the main edge has ended, so the overlap of R2 does not shape the kick, and the edges couple through the core: a main rise lifts the idle main phase to 0.13 V and an auxiliary phase to 1.09 V, 0.1 V above the rail.
      - moderate
-     - None yet. The stress, rise and regulation rows are met in the whole circuit with these edges. A main driver whose edge is set by its own ramp rather than by its load, and a timing bench loaded by the extracted core, are the next step. Until then the timing rows judge the drivers into lumped loads only.
+     - None yet. The stress, rise and regulation rows are met in the whole circuit with these edges. A first attempt, a main driver with a Miller ramp (commit 7091bd4), gave 2.27 to 2.71 ns at the core at tt, but it was not taken, because its timing-bench edges lie within 0.04 ns of both limits, it adds 19 uA at tt and the auxiliary fall still follows the main rise (design note: Main driver: edge set by a Miller ramp). Until a driver is taken, the timing rows judge the drivers into lumped loads only. The regulation bench now prints the main and auxiliary edges at the core apart.
      - open, listed as core_driver_edges
