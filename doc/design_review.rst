@@ -36,7 +36,7 @@ Each entry is a case that was worked through the plan against the requirements b
      - DIS with EN high, or EN after a partial discharge, fires every slot into the stack and overstresses the core.
      - serious
      - DIS blocks firing in the phase generator, the stack's bottom device turns on only once the generator is idle, and EN is ignored while DIS is high.
-     - stress bench sequence with DIS during an open slot and a re-enable request during discharge; sequencer bench (DIS over a held enable, a short discharge request with an enable waiting)
+     - stress bench sequence with DIS during an open slot and a re-enable request during discharge; re-enable bench (discharge from 4.0 V with the enable request held, EN after the 20 us interval, rows stress_reenable, reenable_floor and reenable_interval at 1.32 V); sequencer bench (DIS over a held enable, a short discharge request with an enable waiting)
    * - R6
      - EN falling mid-slot removes the bias under the delay cells and leaves main high and auxiliary low on leaking nodes at 85 C.
      - moderate
@@ -143,7 +143,7 @@ Each entry is a case that was worked through the plan against the requirements b
      - EN and READY are each the AND of a flip-flop and the enable request, and DIS the OR of a flip-flop and the discharge request, so a stop acts at once. A request must hold its level for three CLK periods.
      - sequencer bench (checks 1 ns after every request change); stress bench through the co-simulated sequencer
    * - C5
-     - In the drawn core the pumped nodes float until a main PMOS or a receiving NMOS conducts, so a main driver sees about 0.3 pF during its edge against the 12.6 pF lumped load of the timing bench. In the whole circuit the main phases switch in 0.13 to 0.14 ns and the auxiliary phases in up to 1.4 to 1.8 ns (10 to 90%, regulation bench at tt, slow and fast, commit 2be1763), against the architecture's 2 to 4 ns. The auxiliary fall then starts after the main edge has ended, so the overlap of R2 does not shape the kick, and the edges couple through the core: a main rise lifts the idle main phase to 0.13 V and an auxiliary phase to 1.09 V, 0.1 V above the rail.
+     - In the drawn core the pumped nodes float until a main PMOS or a receiving NMOS conducts, so a main driver sees about 0.3 pF during its edge against the 12.6 pF lumped load of the timing bench. In the whole circuit the main phases switch in 0.13 to 0.17 ns at tt and slow and in 0.13 to 0.65 ns at fast, and the auxiliary phases in 1.27 to 1.84 ns (10 to 90%, regulation bench at tt, slow and fast, commit 2afe8c3), against the architecture's 2 to 4 ns. The auxiliary fall then starts after the main edge has ended, so the overlap of R2 does not shape the kick, and the edges couple through the core: a main rise lifts the idle main phase to 0.13 V and an auxiliary phase to 1.09 V, 0.1 V above the rail.
      - moderate
      - None yet. The stress, rise and regulation rows are met in the whole circuit with these edges. A first attempt, a main driver with a Miller ramp (commit 7091bd4), gave 2.27 to 2.71 ns at the core at tt, but it was not taken, because its timing-bench edges lie within 0.04 ns of both limits, it adds 19 uA at tt and the auxiliary fall still follows the main rise (design note: Main driver: edge set by a Miller ramp). Until a driver is taken, the timing rows judge the drivers into lumped loads only. The regulation bench now prints the main and auxiliary edges at the core apart.
      - open, listed as core_driver_edges

@@ -236,9 +236,7 @@ The items below are open.
 | item | state |
 |---|---|
 | model bench CPU time | the bench takes 8 to 10 minutes of CPU at 1.08 V and 17 to 27 minutes at the corners' own supplies with the transistor rise (run M, shared cores), above the 5 and 20 minutes aimed at |
-| tolerance study | at ten times tighter tolerances the rise at tt and fast, regulation and unloaded at every corner and the stress sequence at tt agree with the project's options within a tenth of each row's margin (design note: Whole-circuit runs stopped with "timestep too small"). The rise at slow fails its operating point at the tighter options, and the stress sequence at slow and fast has not been run at them. |
+| tolerance study | at ten times tighter tolerances every figure of the rise, regulation, unloaded and stress benches at tt, slow and fast agrees with the project's options within about half of a tenth of its row's margin (design note: Whole-circuit runs stopped with "timestep too small"). The re-enable bench has not yet been run at the tighter options. |
 | well junctions of the extracted core | Magic's extraction gives no capacitance or diode for NWell, nBuLay or the isolated PWell, and the schematic's ring capacitors were removed for LVS, so only the stage bench runs the kit's isolation box |
-| driver edges into the drawn core | in the whole circuit the main phases switch in 0.13 to 0.14 ns and the auxiliary phases in up to 1.4 to 1.8 ns (regulation bench at tt, slow and fast, commit 2be1763), against 2 to 4 ns in the timing bench's lumped loads, because the floating pumped nodes load a main driver with only about 0.3 pF. The stress, rise and regulation rows are met with these edges (design review, entry C5). |
-| CI time | every whole-circuit run takes more than 15 minutes of CPU, and the spec group of run G took 3384 s of wall time on 8 cores against the 30 minute aim (3522 s in the sign-off run of commit 521d0eb, with the model bench) |
-| planted model fault in CI | the divider fault is caught by `make model-fault` (document: Lunboost behavioural model, Planted fault) but is not yet a fault entry of the sign-off configuration, so CI does not run it |
-| re-enable after the discharge interval | the whole-circuit stress run ends 5 us after DIS, before the 20 us discharge interval ends, so the re-enable after it is covered only by the Icarus sequencer bench and the demonstration deck |
+| driver edges into the drawn core | in the whole circuit the main phases switch in 0.13 to 0.17 ns at tt and slow and in 0.13 to 0.65 ns at fast, and the auxiliary phases in 1.27 to 1.84 ns (regulation bench, tt, slow and fast, commit 2afe8c3, which prints main and auxiliary edges apart), against 2 to 4 ns in the timing bench's lumped loads, because the floating pumped nodes load a main driver with only about 0.3 pF. The stress, rise and regulation rows are met with these edges (design review, entry C5). A first attempt at a main driver with a Miller ramp set the main edges at the core to 2.27 to 2.71 ns at tt, but was not taken (design note: Main driver: edge set by a Miller ramp). |
+| CI time | every whole-circuit run takes more than 15 minutes of CPU, and the sign-off takes more than 30 minutes on 8 cores. Device evaluation is 88% of the CPU time, and a 2 ns maximum step (which stopped a run), KLU and a 0.5 or 1 ns maximum step were tried without coming near the factor of three needed (design note: Whole-circuit CPU time). |

@@ -96,7 +96,9 @@ The path in sim_args is opened from ngspice's working folder, so a signoff deck,
 
 The rise and stress benches drive the pump through the sequencer. Their reset, enable and discharge requests come from sources with 1 ns edges through kit inverters, the sequencer's EN and DIS drive lunboost_analog, and FIRE and IDLE return from it to the sequencer's input buffers. Each net between the two carries 10 fF of wiring, and READY drives a kit inverter and 20 fF. The reset is released at 0.3 us in the rise bench, before the enable request at 0.5 us, and EN rises on the third CLK edge after the request, 2.4 ns after that edge. The rise time is counted from EN rising, and the rise bench prints READY's delay from the same instant as ready_us.
 
-In the stress bench the supply ramps over 1 us with the enable request already high, and the reset, held through the ramp, is released at 0.8 us, so EN first rises at 1.30 us. A falling request reaches EN 2.3 ns later, so each enable request falls 2.3 ns early to drop EN 10, 25 and 45 ns into fired slots of the rise, and each drop lasts past three CLK edges. EN then returns on the third edge after the request returns, and the phase generator opens its first slot four CLK periods later. The enable request then drops for 5 us of idle at 9.5 us, as the rise reaches the target (VOUT at 3.96 V), and EN returns at 14.80 us. In regulation a discharge request 20 ns into the fired slot that starts at 17.30 us raises DIS with the enable request held. Which slots fire in regulation cannot be told in advance, so the slot was taken from a hand run of the same deck to 17.7 us, whose course up to the request is the same. The enable request drops and returns during the discharge, and EN stays low to the end of the run. The bench prints the main phase just after each drop and after DIS (drop_phase_v, dis_phase_v, above half the rail when the slot fired) and EN's largest value from DIS to the end (en_discharge_max_v). The sequence ends at 22.3 us, 5 us after DIS and before the 20 us discharge interval runs out, because the whole interval and the re-enable after it would take the run past the bench's 60 minute limit. The re-enable after the interval is covered by the sequencer bench and by the demonstration deck.
+In the stress bench the supply ramps over 1 us with the enable request already high, and the reset, held through the ramp, is released at 0.8 us, so EN first rises at 1.30 us. A falling request reaches EN 2.3 ns later, so each enable request falls 2.3 ns early to drop EN 10, 25 and 45 ns into fired slots of the rise, and each drop lasts past three CLK edges. EN then returns on the third edge after the request returns, and the phase generator opens its first slot four CLK periods later. The enable request then drops for 5 us of idle at 9.5 us, as the rise reaches the target (VOUT at 3.96 V), and EN returns at 14.80 us. In regulation a discharge request 20 ns into the fired slot that starts at 17.30 us raises DIS with the enable request held. Which slots fire in regulation cannot be told in advance, so the slot was taken from a hand run of the same deck to 17.7 us, whose course up to the request is the same. The enable request drops and returns during the discharge, and EN stays low to the end of the run. The bench prints the main phase just after each drop and after DIS (drop_phase_v, dis_phase_v, above half the rail when the slot fired) and EN's largest value from DIS to the end (en_discharge_max_v). The sequence ends at 22.3 us, 5 us after DIS and before the 20 us discharge interval runs out, because the whole interval and the re-enable after it would take the run past the bench's 60 minute limit.
+
+The re-enable bench (benches/reenable.sp) covers the rest at 1.32 V. It starts from the pump preset at 4.0 V with EN low, releases the reset at 0.3 us and raises a 1 us discharge request at 0.5 us. The enable request rises at 5 us and is held through the interval, so EN rises on the first edge after the interval ends, and the run goes on for 3.1 us of the fresh rise. The bench prints the time from DIS to EN (interval_us), VOUT when EN rises (vout_enable_v), EN's largest value during the interval, the time with both main phases high, and the device stress of the whole run through the stress bench's post script.
 
 Figures of the two benches with the sequencer, from `signoff sim signoff/lunboost.toml rise --corner tt` on commit 2b5219e and `signoff sim signoff/lunboost.toml stress --corner tt` on commit 5a28de9 (schematic netlists, tt, 27 C). Both ran to their ends.
 
