@@ -14,11 +14,11 @@ Lunboost is a regulated 4.0 V program-voltage charge pump for embedded NVM on IH
 
 ## Results
 
-Figures from the sign-off run of commit 9b2ff0b (`.ci/run` on a clean clone with an empty HOME, 2026-12-24, 61 minutes on 8 cores). The pump core is the netlist extracted from its layout (capacitance only), every other block is its schematic with estimated wire loads, and the rise and stress benches drive EN and DIS through the co-simulated sequencer. The rows of the Python model come from a later run of the model bench alone, `signoff sim signoff/lunboost.toml model --corner tt,slow,fast -j 3` of commit 85b5e6c, which also ran the transistor rise for its comparison (Lunboost behavioural model document). Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), at the supply named where a row sets its own.
+Figures from the sign-off run of commit 2afe8c3 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25, 134 minutes on 8 cores). The pump core is the netlist extracted from its layout (capacitance only), every other block is its schematic with estimated wire loads, and the rise, stress and re-enable benches drive EN and DIS through the co-simulated sequencer. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), at the supply named where a row sets its own.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| output at the end of the rise bench (function, function_tt) | 3.84 to 4.16 V | 4.012 V | 4.001 V | 4.010 V | met |
+| output at the end of the rise bench (function, function_tt) | 3.84 to 4.16 V | 4.012 V | 3.999 V | 4.011 V | met |
 | rise time to 3.84 V | at most 12 us | 4.77 us | 5.42 us | 4.56 us | met |
 | average output in regulation | 3.84 to 4.16 V | 4.013 V | 4.012 V | 4.011 V | met |
 | ripple | at most 150 mV | 58.0 mV | 56.0 mV | 55.7 mV | met |
@@ -26,6 +26,9 @@ Figures from the sign-off run of commit 9b2ff0b (`.ci/run` on a clean clone with
 | divider current in regulation | at most 1 uA | 0.571 uA | 0.417 uA | 0.877 uA | met |
 | unloaded output at 1.08 V, extracted core | at least 4.5 V | 5.61 V | 5.62 V | 5.53 V | met |
 | stress at 1.32 V, extracted core and schematic stack | at most 1.45 V | 1.389 V | 1.373 V | 1.357 V | met |
+| stress at 1.32 V through a discharge from 4.0 V and the re-enable after its interval (stress_reenable) | at most 1.45 V | 1.400 V | 1.406 V | 1.394 V | met |
+| VOUT when EN rises after the discharge interval (reenable_floor) | at most 0.2 V | 4.6 mV | 3.3 mV | 10.1 mV | met |
+| DIS to EN with the enable request held (reenable_interval) | at least 20 us | 20.4 us | 20.4 us | 20.4 us | met |
 | output sigma, 30 samples at 1.08 V | at most 40 mV | 10.3 mV | | | met |
 | regulation at a 1.0 V supply (stretch) | 3.84 to 4.16 V | | 4.013 V | | met |
 | bias start-up, current against preset | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | met |
@@ -34,9 +37,9 @@ Figures from the sign-off run of commit 9b2ff0b (`.ci/run` on a clean clone with
 | turn-off interval | 1.5 to 6 ns | 3.49 to 3.71 ns | 4.26 to 4.49 ns | 2.99 to 3.27 ns | met |
 | auxiliary fall after the main mid-point | at least 0 ns | 1.59 ns | 2.19 ns | 1.13 ns | met |
 | main and auxiliary edges, 10 to 90% | 2 to 4 ns | 2.65 to 3.17 ns | 3.22 to 3.84 ns | 2.06 to 2.61 ns | met |
-| both main phases high (rise, unloaded, stress) | 0 ns | 0 | 0 | 0 | met |
+| both main phases high (rise, unloaded, stress, re-enable) | 0 ns | 0 | 0 | 0 | met |
 | sequencer bench and reset test failures | 0 | 0 | | | met |
-| sequencer setup and hold slack, slow and fast libraries, 5% derate | at least 0 ns | 59.16 ns, 0.105 ns | | | met |
+| sequencer setup and hold slack, slow and fast libraries, 5% derate | at least 0 ns | 59.13 ns, 0.109 ns | | | met |
 | sequencer routing and antenna violations | 0 | 0 | | | met |
 | sequencer supply current in regulation, typical library, 1.2 V (flow bench, commit 316fb2a) | at most 5 uA | 2.26 uA | | | met |
 | model rise time against the transistor rise of the same run (model_rise) | at most 15% | 3.44% | 3.92% | 1.83% | met |
@@ -45,11 +48,9 @@ Figures from the sign-off run of commit 9b2ff0b (`.ci/run` on a clean clone with
 | ripple of the model at 1.08 V | | 63.5 mV | 60.8 mV | 47.9 mV | figure |
 | model yield of 1000 samples at 1.08 V (model_yield, stretch) | at least 99.5% | 100% | 100% | 100% | met |
 
-The run ended in SIGNOFF FAIL only because five rows were still on the pending list while met (the rise rows and branch_exclusive_stress); they have been taken off, so the same run now ends in SIGNOFF OPEN, not SIGNOFF PASS, with the project items of signoff/pending open. The same commit's `signoff run signoff/cp_core.toml` ended in SIGNOFF PASS: no violation of the kit's DRC deck, an LVS match, the planted layout fault caught, and the extracted core alone gave the unloaded output of 5.67, 5.73 and 5.58 V at tt, slow and fast (document: Pump core layout). Both planted circuit and logic faults were caught. The divider fault that moves the model's regulated average (tests/faults/divider_unit_short.patch) was added later with the model, whose rows were met in the run of commit 85b5e6c, and is reported in the Lunboost behavioural model document.
+The run ended in SIGNOFF PASS for both configurations, with every row met. Its figures are those of the sign-off run of commit 521d0eb to the printed digits, and the re-enable bench is new. The planted faults were all caught: the logic fault by sequencer_bench (352 failures), the circuit fault by edge_min (0.59 ns at fast), the divider fault by model_vout_avg (4.212 to 4.218 V at 1.08 V) and the layout fault by LVS in `signoff run signoff/cp_core.toml`, which also found no violation of the kit's DRC deck, an LVS match, and the unloaded output of the extracted core alone at 5.67, 5.73 and 5.58 V at tt, slow and fast (document: Pump core layout). The machine ran about 1.5 times slower than in run 521d0eb (stress bench 3173 to 3235 s of CPU against 2110 to 2200 s), and the re-enable runs took up to 58 minutes against their 60 minute time-out, so commit 34ae097 doubles every time-out of signoff/lunboost.toml (patience = 2). The items of signoff/pending are the project's own and stay open.
 
-The sign-off run of commit 521d0eb (`.ci/run` on a clean clone with an empty HOME, 2026-12-25, 63 minutes on 8 cores), with the model and the clock-gated sequencer, ended in SIGNOFF PASS for both configurations. Every row was met. The output at the end of the rise bench read 4.012, 3.999 and 4.011 V at tt, slow and fast, within 1.5 mV of the table above, and the other transistor figures of the table were the same to the printed digits. The model rows gave a rise error of 3.44, 3.92 and 1.83%, a regulated average of 4.017, 4.019 and 4.013 V at 1.08 V and a yield of 100%, and the sequencer rows a setup slack of 59.13 ns, a hold slack of 0.109 ns and 2.26 uA. The planted logic, circuit and layout faults were caught. The items of signoff/pending are the project's own and stay open.
-
-In the stress bench the largest pair is a stage-5 NMOS at tt (1.389 V), a main NMOS at slow and the discharge stack at fast. The well junctions of the core reach 0.90 to 1.02 V forward in the power-up and rise (vfwd_v), a figure that the stage bench with the kit's isolation box quantifies (design note: Pump core: well junctions). The 30 mismatch samples give a comparator offset sigma of 1.95 mV and a divider ratio sigma of 0.16% (1557 ppm). The routed sequencer adds 2.26 uA in regulation at the typical library and 1.2 V (flow bench, commit 316fb2a, activity from a gate-level simulation of the routed netlist), which no ngspice run includes, so the IP draws about 118 uA in regulation. The crossings of the ranges are recorded in the design note on crossings, and the solver tolerance study in the design note on the whole-circuit time step.
+In the stress bench the largest pair is a stage-4 PMOS at tt (1.389 V), a stage-5 NMOS at slow and the discharge stack at fast. In the re-enable bench it is the discharge stack at every corner (1.394 to 1.406 V), as it turns on from 4.0 V with the pump idle. The well junctions of the core reach 0.90 to 1.02 V forward in the power-up and rise (vfwd_v), a figure that the stage bench with the kit's isolation box quantifies (design note: Pump core: well junctions). The 30 mismatch samples give a comparator offset sigma of 1.95 mV and a divider ratio sigma of 0.16% (1557 ppm). The routed sequencer adds 2.26 uA in regulation at the typical library and 1.2 V (flow bench, commit 316fb2a, activity from a gate-level simulation of the routed netlist), which no ngspice run includes, so the IP draws about 118 uA in regulation. The crossings of the ranges are recorded in the design note on crossings, and the solver tolerance study in the design note on the whole-circuit time step.
 
 ## Blocks
 
@@ -100,25 +101,26 @@ Every simulation runs with the ngspice options method=gear, reltol=1e-4, cshunt=
 
 ## Benches
 
-CPU time per run of each bench, from ngspice's total analysis time in the sign-off run of commit 9b2ff0b. Other simulations shared the 8 cores during that run, so the times are high by up to about a half.
+CPU time per run of each bench, from ngspice's total analysis time in the sign-off run of commit 2afe8c3. Up to eleven simulations shared the 8 cores during that run, and the machine ran about 1.5 times slower than in earlier runs.
 
 | bench | runs | CPU time per run | prints |
 |---|---|---|---|
-| rise | tt, slow, fast | 1907 to 2028 s | rise_us, ready_us, vout_end_v, vrail_min_v, both_high_ns |
-| regulation | tt, slow, fast, slow at 1.0 V | 544 to 738 s | vout_avg_v, ripple_mv, idd_ua, idiv_ua |
-| unloaded | tt, slow, fast at 1.08 V | 751 to 880 s | vout_v, vout_rise_v, drift_mv, both_high_ns |
-| stress | tt, slow, fast at 1.32 V | 2503 to 2637 s | vmax_v, peaks per group and stage, vfwd per stage, both_high_ns, drop_phase_v, dis_phase_v, en_discharge_max_v |
-| mismatch | 30 samples at tt, 1.08 V | about 25 s | vout_shift_mv, offset_mv, ratio_error_ppm |
-| timing | tt, slow, fast | 173 to 189 s | turn-off, overlap, edges, strobe to sample, delay bias loop |
-| rail | tt, slow, fast | 65 to 76 s | phase_margin_deg, iq_ua, offset_mv, vrail_min_v, vrail_idle_v |
-| discharge | tt, slow, fast | 2 s | vout_final_v, t_discharge_us, vmax_stack_v, idiv_ua |
+| rise | tt, slow, fast | 2154 to 2333 s | rise_us, ready_us, vout_end_v, vrail_min_v, both_high_ns |
+| regulation | tt, slow, fast, slow at 1.0 V | 608 to 816 s | vout_avg_v, ripple_mv, idd_ua, idiv_ua, main and auxiliary edges at the core |
+| unloaded | tt, slow, fast at 1.08 V | 837 to 963 s | vout_v, vout_rise_v, drift_mv, both_high_ns |
+| stress | tt, slow, fast at 1.32 V | 3173 to 3235 s | vmax_v, peaks per group and stage, vfwd per stage, both_high_ns, drop_phase_v, dis_phase_v, en_discharge_max_v |
+| reenable | tt, slow, fast at 1.32 V | 3358 to 3466 s | interval_us, vout_enable_v, en_discharge_max_v, both_high_ns, and the stress figures |
+| mismatch | 30 samples at tt, 1.08 V | 21 to 34 s | vout_shift_mv, offset_mv, ratio_error_ppm |
+| timing | tt, slow, fast | 201 to 238 s | turn-off, overlap, edges, strobe to sample, delay bias loop |
+| rail | tt, slow, fast | 71 to 78 s | phase_margin_deg, iq_ua, offset_mv, vrail_min_v, vrail_idle_v |
+| discharge | tt, slow, fast | 3 s | vout_final_v, t_discharge_us, vmax_stack_v, idiv_ua |
 | startup | tt, slow, fast | 2 s | ibias_ratio |
 | core_unloaded (signoff/cp_core.toml) | tt, slow, fast at 1.08 V | 47 to 51 s (run of a3c27d3) | vout_v, vout_rise_v, drift_mv, edges, turn-off, overlap |
 | stage | none in CI (no row) | about 6 s | kick_ratio, well_forward_v, junction_loss_pct, stage_vmax_v |
 | comparator | none in CI (no row) | | resolve time, offset |
-| model (run of 85b5e6c) | tt, slow, fast, and each at 1.08 V | 1096, 1594 and 1031 s at tt, slow and fast, of which the transistor rise 813, 1068 and 761 s; 491, 622 and 503 s at 1.08 V | rise_us, rise_transistor_us, rise_error_pct, vout_avg_v, ripple_mv, yield_pct (1.08 V), fitted pump and loop figures, cpu_s per deck |
+| model | tt, slow, fast, and each at 1.08 V | 2425, 3453 and 2400 s at tt, slow and fast (sum of the cpu_*_s figures it prints), of which the transistor rise 861, 1137 and 862 s; 1005, 1356 and 1107 s at 1.08 V | rise_us, rise_transistor_us, rise_error_pct, vout_avg_v, ripple_mv, yield_pct (1.08 V), fitted pump and loop figures, cpu_s per deck |
 
-The spec group of that run took 3384 s of wall time on 8 cores and the whole of `.ci/run` 61 minutes, over the 30 minute aim. In the run of commit 521d0eb the spec group took 3522 s and `.ci/run` 3760 s, with the model bench at 1015, 1315 and 947 s of CPU at tt, slow and fast and 417, 487 and 400 s at 1.08 V. The rise and stress benches drive the pump's EN and DIS through the sequencer, whose synthesised netlist runs in Icarus through d_cosim, with FIRE and IDLE fed back to it (Sequencer document, Whole-circuit use).
+The spec group of that run took 7052 s of wall time on 8 cores and the whole of `.ci/run` 8061 s, against the 30 minute aim (design note: Whole-circuit CPU time). The rise, stress and re-enable benches drive the pump's EN and DIS through the sequencer, whose synthesised netlist runs in Icarus through d_cosim, with FIRE and IDLE fed back to it (Sequencer document, Whole-circuit use).
 
 ## Design notes
 

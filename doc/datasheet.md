@@ -98,6 +98,7 @@ The figures below come from the runs in this table.
 | G | the sign-off run of commit 9b2ff0b (`.ci/run` on a clean clone) | extracted core, other blocks schematic with estimated wire loads, sequencer co-simulated in the rise and stress benches |
 | B | `signoff run signoff/cp_core.toml -j 2` of commit a3c27d3, and the same check in run G | extracted core alone, phases from ramps through the drivers' output resistance |
 | E | `signoff sim signoff/lunboost.toml stress --corner tt -j 1 --schematic` of commit 3c4ca17 | schematics, for the capacitor voltages below |
+| S | the sign-off run of commit 2afe8c3 (`.ci/run` on a clean clone), SIGNOFF PASS, with the re-enable bench and all four planted faults caught | as run G |
 | M | `signoff sim signoff/lunboost.toml model --corner tt,slow,fast -j 3` of commit 85b5e6c | the Python model, fitted from block benches of extracted core and schematics, and the transistor rise of the same netlists |
 
 Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), at the supply that a row names where it sets its own. Rows of run M marked model come from the Python model (1).
@@ -123,6 +124,10 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (f
 | aux_overlap | auxiliary fall after the main mid-point | at least 0 ns | 1.59 ns | 2.19 ns | 1.13 ns | G |
 | edge_min, edge_max | main and auxiliary edges, 10 to 90% | 2 to 4 ns | 2.65 to 3.17 ns | 3.22 to 3.84 ns | 2.06 to 2.61 ns | G |
 | branch_exclusive_rise, _unloaded, _stress | both main phases high | 0 ns | 0 | 0 | 0 | G |
+| stress_reenable | largest MOS terminal pair through a discharge from 4.0 V and the re-enable after its interval, 1.32 V | at most 1.45 V | 1.400 V | 1.406 V | 1.394 V | S |
+| reenable_floor | VOUT when EN rises after the discharge interval, 1.32 V | at most 0.2 V | 4.6 mV | 3.3 mV | 10.1 mV | S |
+| reenable_interval | DIS to EN with the enable request held, 1.32 V | at least 20 us | 20.4 us | 20.4 us | 20.4 us | S |
+| branch_exclusive_reenable | both main phases high through the discharge and re-enable | 0 ns | 0 | 0 | 0 | S |
 | model_rise | rise time to 3.84 V, model against the transistors of the same run | at most 15% | 3.44% | 3.92% | 1.83% | M |
 | | rise time to 3.84 V, model | | 4.604 us | 5.208 us | 4.480 us | M |
 | | rise time to 3.84 V, transistors in the model bench | | 4.767 us | 5.421 us | 4.564 us | M |
@@ -138,7 +143,7 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (f
 Notes to the table:
 1. The model (Lunboost behavioural model document) takes every parameter from block benches of the same run and corner: the pump held at 2 to 5 V through the phase generator, rail and drivers, the idle pump at enable, the divider, the comparator, 16 mismatch samples, and a .noise estimate of the comparator noise. Its ripple at the corners' own supplies (66.5, 60.8 and 64.6 mV) is 9 to 16% above the transistor ripple of run G.
 
-In run G the well junctions of the core reached 0.90 to 1.02 V of forward bias during power-up and the rise (stress bench, vfwd_v). The largest pair is a stage-5 NMOS at tt, a main NMOS at slow and the discharge stack at fast. The 30 mismatch samples gave a comparator offset sigma of 1.95 mV and a divider ratio sigma of 0.16%. The sequencer adds 2.26 uA at 1.2 V in regulation (flow bench, commit 316fb2a, simulated activity of the routed netlist), which no ngspice run includes, so the supply current of the whole IP is about 118 uA. At slow and a 1.0 V supply, run G gave 4.013 V.
+Run S gave every figure of run G to the printed digits, except the end of the rise at slow and fast (3.999 and 4.011 V) and the sequencer's slack (59.13 and 0.109 ns). In the re-enable bench the largest pair is the discharge stack at every corner. In run G the well junctions of the core reached 0.90 to 1.02 V of forward bias during power-up and the rise (stress bench, vfwd_v). The largest pair is a stage-5 NMOS at tt, a main NMOS at slow and the discharge stack at fast. The 30 mismatch samples gave a comparator offset sigma of 1.95 mV and a divider ratio sigma of 0.16%. The sequencer adds 2.26 uA at 1.2 V in regulation (flow bench, commit 316fb2a, simulated activity of the routed netlist), which no ngspice run includes, so the supply current of the whole IP is about 118 uA. At slow and a 1.0 V supply, run G gave 4.013 V.
 
 ![Output in regulation at tt](img/regulation.png)
 
