@@ -4,18 +4,18 @@ Lunboost one pump stage with its isolation box, in the rise and in regulation
 * keep cs_side equal to the Cs of cp_core
 .param cs_side=7u
 .subckt stage DA DB DC DD SIN SOUT VSS
-xmna a b sin pwa sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-xmnb b a sin pwb sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-xmpa a ca sout nwa sg13_lv_pmos w=12u l=0.13u ng=6 m=1
-xmpb b cb sout nwb sg13_lv_pmos w=12u l=0.13u ng=6 m=1
-xmca ca a sout nca sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-xmcb cb b sout ncb sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-xmcxa ca cb sout nca sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-xmcxb cb ca sout ncb sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-xca a DA cap_cmim w=41.2e-6 l=41.2e-6 m=1
-xcb b DB cap_cmim w=41.2e-6 l=41.2e-6 m=1
-xcsa ca DC cap_cmim w={cs_side} l={cs_side} m=1
-xcsb cb DD cap_cmim w={cs_side} l={cs_side} m=1
+xmna a b sin pwa sg13_lv_nmos w=8u l=0.13u ng=4
+xmnb b a sin pwb sg13_lv_nmos w=8u l=0.13u ng=4
+xmpa a ca sout nwa sg13_lv_pmos w=12u l=0.13u ng=6
+xmpb b cb sout nwb sg13_lv_pmos w=12u l=0.13u ng=6
+xmca ca a sout nca sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmcb cb b sout ncb sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmcxa ca cb sout nca sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmcxb cb ca sout ncb sg13_lv_pmos w=0.5u l=0.13u ng=1
+xca a DA cap_cmim w=41.2e-6 l=41.2e-6
+xcb b DB cap_cmim w=41.2e-6 l=41.2e-6
+xcsa ca DC cap_cmim w={cs_side} l={cs_side}
+xcsb cb DD cap_cmim w={cs_side} l={cs_side}
 xiso pwi ring VSS isolbox l=10u w=16u
 xwda DA VSS cparasitic c=20f
 xwdb DB VSS cparasitic c=20f

@@ -6,9 +6,13 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "plots")
 sys.path.insert(0, os.path.join(ROOT, "doc"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import plots  # noqa: E402
 from stress import read_raw  # noqa: E402
+from generated import generated_cases  # noqa: E402
+
+RAW = generated_cases("plots")
 
 STRESS = ["vmax_v", "vmax_nmos_v", "vmax_pmos_v", "vmax_aux_v", "vmax_stack_v"]
 REGULATION = ["vout_avg_v", "vout_min_v", "vout_max_v", "ripple_mv"]
@@ -79,7 +83,7 @@ def test_run_record_unfinished():
 
 
 def test_plate_voltages_known():
-    figures = plots.plate_voltages(read_raw(os.path.join(CASES, "plates.raw")))
+    figures = plots.plate_voltages(read_raw(os.path.join(RAW, "plates.raw")))
 
     # pumping capacitors hold their stage input, A higher in stage 2 and B in stage 4
     expected = {1: 1.2, 2: 2.4, 3: 3.0, 4: 4.1, 5: 4.8}
@@ -96,4 +100,4 @@ def test_plate_voltages_known():
 
 def test_plate_voltages_missing_phase():
     with pytest.raises(plots.PlotError, match="xdut.xpump.db"):
-        plots.plate_voltages(read_raw(os.path.join(CASES, "plates_no_phase.raw")))
+        plots.plate_voltages(read_raw(os.path.join(RAW, "plates_no_phase.raw")))

@@ -7,11 +7,16 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "stress")
 SCRIPT = os.path.join(ROOT, "benches", "stress.py")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from generated import generated_cases  # noqa: E402
+
+RAW = generated_cases("stress")
 
 
 def run(netlist, raw):
     result = subprocess.run(
-        [sys.executable, SCRIPT, "--netlist", os.path.join(CASES, netlist), "--raw", os.path.join(CASES, raw)],
+        [sys.executable, SCRIPT, "--netlist", os.path.join(CASES, netlist), "--raw", os.path.join(RAW, raw)],
         capture_output=True, text=True, check=False)
     figures = {}
     for line in result.stdout.splitlines():

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Writes the plate-voltage test input plates.raw in this folder (ASCII raw file)."""
+"""Writes the plate-voltage test input plates.raw (ASCII raw file) in the folder given, this one by default; the tests write it to a temporary folder."""
 
 import os
+import sys
 
 import numpy as np
 
@@ -10,7 +11,7 @@ TIME = np.linspace(0.0, 1e-6, 41)
 CORE = "xdut.xpump.xcore"
 
 
-def write_raw(name, vectors):
+def write_raw(folder, name, vectors):
     names = ["time"] + list(vectors)
     table = np.column_stack([TIME] + [vectors[key] for key in vectors])
     header = [
@@ -22,7 +23,7 @@ def write_raw(name, vectors):
         "Variables:",
     ]
     header += [f"\t{index}\t{key}\t{'time' if index == 0 else 'voltage'}" for index, key in enumerate(names)]
-    with open(os.path.join(HERE, name), "wb") as handle:
+    with open(os.path.join(folder, name), "wb") as handle:
         handle.write(("\n".join(header) + "\nValues:\n").encode())
         for index, row in enumerate(table):
             handle.write(f" {index}\t{row[0]:.15e}\n".encode())
@@ -31,7 +32,7 @@ def write_raw(name, vectors):
             handle.write(b"\n")
 
 
-def main():
+def main(folder=HERE):
     # main phases of 1.0 V in antiphase, stage inputs 1.2 V plus 0.9 V per stage
     da = (np.sin(2 * np.pi * 2e6 * TIME) > 0).astype(float)
     db = 1.0 - da
@@ -53,12 +54,12 @@ def main():
     vectors[f"v({CORE}.b4)"][low_da] += 0.2
     vectors[f"v({CORE}.ca1)"][low_db] += 0.07
     vectors[f"v({CORE}.cb3)"][low_da] += 0.05
-    write_raw("plates.raw", vectors)
+    write_raw(folder, "plates.raw", vectors)
 
     # the same without DB
     del vectors["v(xdut.xpump.db)"]
-    write_raw("plates_no_phase.raw", vectors)
+    write_raw(folder, "plates_no_phase.raw", vectors)
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1] if len(sys.argv) > 1 else HERE)

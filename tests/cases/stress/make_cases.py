@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Writes the stress measurement's test inputs in this folder (ASCII and binary raw files)."""
+"""Writes the stress measurement's test inputs (ASCII and binary raw files) in the folder given, this one by default; the tests write them to a temporary folder."""
 
 import os
+import sys
 
 import numpy as np
 
@@ -9,7 +10,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 TIME = np.linspace(0.0, 1e-6, 201)
 
 
-def write_raw(name, vectors, binary=False):
+def write_raw(folder, name, vectors, binary=False):
     names = ["time"] + list(vectors)
     table = np.column_stack([TIME] + [vectors[key] for key in vectors])
     header = [
@@ -21,7 +22,7 @@ def write_raw(name, vectors, binary=False):
         "Variables:",
     ]
     header += [f"\t{index}\t{key}\t{'time' if index == 0 else 'voltage'}" for index, key in enumerate(names)]
-    with open(os.path.join(HERE, name), "wb") as handle:
+    with open(os.path.join(folder, name), "wb") as handle:
         if binary:
             handle.write(("\n".join(header) + "\nBinary:\n").encode())
             handle.write(table.astype("<f8").tobytes())
@@ -34,7 +35,7 @@ def write_raw(name, vectors, binary=False):
                 handle.write(b"\n")
 
 
-def main():
+def main(folder=HERE):
     phase = 2 * np.pi * 2e6 * TIME
     zero = np.zeros_like(TIME)
 
@@ -49,32 +50,32 @@ def main():
         "v(xdut.xpump.xcore.cb2)": zero + 4.0,
         "v(xdut.xdischarge.n1)": zero + 3.5,
     }
-    write_raw("sine.raw", base)
-    write_raw("sine_binary.raw", base, binary=True)
+    write_raw(folder, "sine.raw", base)
+    write_raw(folder, "sine_binary.raw", base, binary=True)
 
     # bulk 1.1 V above the other terminals: each pair that holds it comes out negative
     negative = dict(base)
     negative["v(xdut.xpump.xcore.a2)"] = zero + 1.2
     negative["v(xdut.xpump.xcore.w2)"] = 1.2 + 1.1 * np.clip(TIME / 5e-7, 0, 1)
-    write_raw("negative.raw", negative)
+    write_raw(folder, "negative.raw", negative)
 
     # pmos source 0.3 V above its NWell, every nmos junction at zero bias
     forward = dict(base)
     forward["v(vdd)"] = zero + 1.5
     forward["v(xdut.xpump.xcore.a2)"] = zero + 1.2
-    write_raw("forward.raw", forward)
+    write_raw(folder, "forward.raw", forward)
 
     # garbled: a value field that is not a number
-    write_raw("garbled.raw", base)
-    path = os.path.join(HERE, "garbled.raw")
+    write_raw(folder, "garbled.raw", base)
+    path = os.path.join(folder, "garbled.raw")
     with open(path) as handle:
         text = handle.read()
     with open(path, "w") as handle:
         handle.write(text.replace("1.200000000000000e+00", "1.2OOe+00", 3))
 
     # short binary data
-    write_raw("short_binary.raw", base, binary=True)
-    path = os.path.join(HERE, "short_binary.raw")
+    write_raw(folder, "short_binary.raw", base, binary=True)
+    path = os.path.join(folder, "short_binary.raw")
     with open(path, "rb") as handle:
         data = handle.read()
     with open(path, "wb") as handle:
@@ -82,4 +83,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1] if len(sys.argv) > 1 else HERE)
