@@ -25,3 +25,7 @@ About 9.4 ms go into each time point, and nine tenths of it into evaluating the 
 | 3 | maximum step 0.5 ns and 1 ns, same first microsecond | 9307 and 8742 points, 91.0 and 89.4 s, because the truncation error sets most steps |
 
 None of the solver-side changes comes near a factor of three, and the largest of them stopped a run. The remaining way is fewer device evaluations per slot, which means a phase generator with fewer transistors or a behavioural stand-in, and neither is a transistor-level sign-off of this circuit. The aim is therefore out of reach for this circuit, and the runs keep the project options with the 0.25 ns step.
+
+## Time-out of the long runs
+
+In the sign-off run of commit 2afe8c3 the machine ran about 1.5 times slower than before (stress bench 3173 to 3235 s of CPU against 2110 to 2200 s in the run of 521d0eb), and the re-enable runs ended after 56 to 58 minutes of wall time against the bench's 60 minute time-out. A run that passes its time-out fails the sign-off, so signoff/lunboost.toml now sets patience = 2, which doubles every time-out. No limit or figure changes with it.
