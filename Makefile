@@ -36,7 +36,7 @@ doc/img/cp_core_layout.png: build/layout/cp_core.gds layout/plot.py
 rule-check: build/layout/cp_core.gds
 	$(PYTHON_EXE) layout/rule_check.py $<
 
-tt: netlists cosim
+tt: netlists layout cosim
 	signoff sim signoff/lunboost.toml rise --corner tt
 
 test: netlists layout cosim

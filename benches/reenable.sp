@@ -1,4 +1,4 @@
-Lunboost device stress at a re-enable after the discharge interval, from a regulated output
+Lunboost discharge from a regulated output, re-enable after the interval and rise to READY
 .include $ROOT/spice/lunboost_analog.spice
 .include $ROOT/spice/lunboost_seq_cosim.spice
 
@@ -54,10 +54,17 @@ save v(vout) v(vdd) v(en) v(dis) v(fire) v(idle) v(enable) v(discharge) v(ready)
 + v(xdut.xdischarge.n1) v(xdut.xdischarge.n2) v(xdut.xdischarge.n3) v(xdut.xdischarge.n4)
 + v(xdut.xdischarge.disb) v(xdut.xdischarge.soft)
 + v(xdut.xpump.da) v(xdut.xpump.db)
-tran 0.25n 24u
+* the run ends just after READY, or 12 us after EN at the latest with the figures that need READY missing
+stop when v(ready) > 0.6
+tran 0.25n 34u
+let ready_stop = time[length(time) - 1] + 20n
+delete all
+stop when time > $&ready_stop
+resume
 write stress.raw
+let finish = time[length(time) - 1]
 let both = (v(xdut.xpump.da) gt 0.5) * (v(xdut.xpump.db) gt 0.5)
-meas tran both_high_s integ both from=0 to=24u
+meas tran both_high_s integ both from=0 to=$&finish
 let both_high_ns = both_high_s*1e9
 
 * the re-enable comes only once the interval has ended, with the output below 0.2 V
@@ -66,8 +73,14 @@ meas tran enable_s when v(en)=0.6 rise=1
 meas tran vout_enable_v find v(vout) when v(en)=0.6 rise=1
 meas tran en_discharge_max_v max v(en) from=1u to=20u
 let interval_us = (enable_s - dis_s)*1e6
-meas tran vout_end_v find v(vout) at=24u
-print interval_us vout_enable_v en_discharge_max_v vout_end_v both_high_ns
+
+* rise from the re-enable, and the output when READY rises
+meas tran reach_s when v(vout)=3.84 rise=1 td=$&enable_s
+meas tran ready_s when v(ready)=0.6 rise=1
+meas tran vout_ready_v find v(vout) when v(ready)=0.6 rise=1
+let rise_us = (reach_s - enable_s)*1e6
+let ready_us = (ready_s - enable_s)*1e6
+print interval_us vout_enable_v en_discharge_max_v both_high_ns rise_us ready_us vout_ready_v
 rusage
 .endc
 .end

@@ -47,19 +47,20 @@ set num_threads=1
 set xtrtol=7
 save v(vout) v(en) v(dis) v(fire) v(idle) v(ready) i(vsupply)
 + v(xdut.xpump.da) v(xdut.xpump.db) v(xdut.xpump.vrail)
-tran 0.25n 13u
+tran 0.25n 12.5u
 write rise.raw v(vout)
 let both = (v(xdut.xpump.da) gt 0.5) * (v(xdut.xpump.db) gt 0.5)
-meas tran both_high_s integ both from=0 to=13u
+meas tran both_high_s integ both from=0 to=12.5u
 let both_high_ns = both_high_s*1e9
-meas tran vrail_min_v min v(xdut.xpump.vrail) from=1u to=13u
+meas tran vrail_min_v min v(xdut.xpump.vrail) from=1u to=12.5u
 meas tran enable_s when v(en)=0.6 rise=1
 meas tran reach_s when v(vout)=3.84 rise=1
 meas tran ready_s when v(ready)=0.6 rise=1
 let rise_us = (reach_s - enable_s)*1e6
 let ready_us = (ready_s - enable_s)*1e6
-meas tran vout_end_v avg v(vout) from=12u to=13u
-meas tran vout_max_v max v(vout) from=1u to=13u
+* the end-of-rise window follows the 12 us rise limit
+meas tran vout_end_v avg v(vout) from=12u to=12.5u
+meas tran vout_max_v max v(vout) from=1u to=12.5u
 print rise_us ready_us vout_end_v vout_max_v both_high_ns vrail_min_v
 rusage
 .endc

@@ -1,4 +1,4 @@
-Lunboost device stress through power-up, rise, enable drops, idle, regulation, discharge and a re-enable
+Lunboost device stress through power-up, rise, enable drops, idle, re-enable, regulation and the start of a discharge
 .include $ROOT/spice/lunboost_analog.spice
 .include $ROOT/spice/lunboost_seq_cosim.spice
 
@@ -18,18 +18,18 @@ vreset resetb 0 pwl(0 {vdd} 0.8u {vdd} 0.801u 0)
 xreset rst_n resetb vdd 0 sg13g2_inv_1
 
 * each request falls 2.3 ns before EN, which then drops 10, 25 and 45 ns into fired slots of the
-* rise; each drop lasts past three CLK edges, then 5 us of idle as the rise reaches the target,
-* and a re-enable request during discharge
+* rise; each drop lasts past three CLK edges, then 5 us of idle as the rise reaches the target
 venable enableb 0 pwl(0 0
 + 2.0077u 0 2.0087u {vdd} 2.35u {vdd} 2.351u 0
 + 3.0727u 0 3.0737u {vdd} 3.35u {vdd} 3.351u 0
 + 4.0927u 0 4.0937u {vdd} 4.35u {vdd} 4.351u 0
-+ 9.5u 0 9.501u {vdd} 14.5u {vdd} 14.501u 0
-+ 20.5u 0 20.501u {vdd} 21.0u {vdd} 21.001u 0)
++ 9.5u 0 9.501u {vdd} 14.5u {vdd} 14.501u 0)
 xenable enable enableb vdd 0 sg13g2_inv_1
 
-* discharge request 20 ns into a fired slot in regulation, with the enable request held
-vdischarge dischargeb 0 pwl(0 {vdd} 17.3177u {vdd} 17.3187u 0 18.5u 0 18.501u {vdd})
+* discharge request 20 ns into a fired slot in regulation, with the enable request held; the run
+* ends once the stack has turned on from the regulated output, and the re-enable bench carries the
+* rest of the discharge
+vdischarge dischargeb 0 pwl(0 {vdd} 17.3177u {vdd} 17.3187u 0)
 xdischarge discharge dischargeb vdd 0 sg13g2_inv_1
 
 xseq clk rst_n enable discharge fire idle en dis ready discharging vdd 0 lunboost_seq_cosim
@@ -63,13 +63,13 @@ save v(vout) v(vdd) v(en) v(dis) v(fire) v(idle) v(enable) v(discharge) v(ready)
 + v(xdut.xdischarge.n1) v(xdut.xdischarge.n2) v(xdut.xdischarge.n3) v(xdut.xdischarge.n4)
 + v(xdut.xdischarge.disb) v(xdut.xdischarge.soft)
 + v(xdut.xpump.da) v(xdut.xpump.db)
-tran 0.25n 22.3u
+tran 0.25n 19u
 write stress.raw
 let both = (v(xdut.xpump.da) gt 0.5) * (v(xdut.xpump.db) gt 0.5)
-meas tran both_high_s integ both from=0 to=22.3u
+meas tran both_high_s integ both from=0 to=19u
 let both_high_ns = both_high_s*1e9
 meas tran vout_peak_v max v(vout)
-meas tran vout_final_v avg v(vout) from=21.8u to=22.3u
+meas tran vout_final_v avg v(vout) from=18.5u to=19u
 meas tran vout_idle_end_v find v(vout) at=14.5u
 
 * main phase 8 to 14 ns after each EN drop and after DIS, near the rail in a fired slot
@@ -95,8 +95,8 @@ meas tran dis_phase_v max phase from=$&dis_from to=$&dis_to
 let drop_phase_v = (drop1_phase_v lt drop2_phase_v) * drop1_phase_v + (drop1_phase_v ge drop2_phase_v) * drop2_phase_v
 let drop_phase_v = (drop_phase_v lt drop3_phase_v) * drop_phase_v + (drop_phase_v ge drop3_phase_v) * drop3_phase_v
 
-* EN held off through the discharge, re-enable request included
-meas tran en_discharge_max_v max v(en) from=$&dis_to to=22.3u
+* EN held off once DIS has risen
+meas tran en_discharge_max_v max v(en) from=$&dis_to to=19u
 print vout_peak_v vout_final_v vout_idle_end_v both_high_ns drop_phase_v dis_phase_v en_discharge_max_v
 rusage
 .endc

@@ -13,11 +13,12 @@ xdriverD PD DD VRAIL VSS cp_driver_aux
 xcore DA DB DC DD VDD VOUT VSS cp_core
 
 * wire loads between blocks
-* the main phase nets run along all five stages on Metal4, about 600 um each
-xwireDA DA VSS cparasitic c=120f
-xwireDB DB VSS cparasitic c=120f
-xwireDC DC VSS cparasitic c=100f
-xwireDD DD VSS cparasitic c=100f
+* driver outputs to the core's edge, about 100 um on Metal4; the phase lines along the stages are
+* part of the extracted core
+xwireDA DA VSS cparasitic c=20f
+xwireDB DB VSS cparasitic c=20f
+xwireDC DC VSS cparasitic c=20f
+xwireDD DD VSS cparasitic c=20f
 xwirePA PA VSS cparasitic c=10f
 xwirePB PB VSS cparasitic c=10f
 xwirePC PC VSS cparasitic c=10f
