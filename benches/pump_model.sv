@@ -8,7 +8,7 @@ module pump_model (
   output logic idle
 );
 
-  localparam real TARGET = 4.0;
+  localparam real VREF = 1.0;
   // one fired slot at about 4 V, 55 mV on 20 pF
   localparam real PACKET = 0.06;
   // 5 uA into 20 pF for one 50 ns slot
@@ -23,6 +23,18 @@ module pump_model (
   int stale_slots = 0;
   bit toggle_when_stale = 1'b0;
 
+  // divider memory of a discharge
+  // +fb_pull_up=V holds FB at V while DIS is high (the old circuit's pull-up, V = VDD). The compensation
+  // capacitors then keep FB's excess over VOUT/4 after DIS falls, and it decays with +fb_tau_ns.
+  // By default FB keeps its ratio of VOUT throughout, as in the fixed circuit.
+  bit fb_pulled_up = 1'b0;
+  real fb_pull_up = 0.0;
+  real fb_tau_ns = 2500.0;
+  real residual = 0.0;
+  real residual_at_release = 0.0;
+  realtime released_at = 0.0;
+  real fb;
+
   int strobes;
   bit slot_open;
   bit valid_high;
@@ -31,7 +43,21 @@ module pump_model (
   logic next_fire;
   logic request;
 
+  task automatic real_plusarg(input string name, input real low, input real high, output bit found,
+                              inout real value);
+    string text, rest;
+    found = $value$plusargs({name, "=%s"}, text);
+    if (found && ($sscanf(text, "%f%s", value, rest) != 1 || value < low || value > high))
+      $fatal(1, "pump model: +%s=%s is not a number from %g to %g", name, text, low, high);
+  endtask
+
   initial begin
+    bit given;
+    real_plusarg("fb_pull_up", 0.0, 2.0, fb_pulled_up, fb_pull_up);
+    real_plusarg("fb_tau_ns", 1.0, 1.0e6, given, fb_tau_ns);
+    if (fb_pulled_up)
+      $display("pump model: FB at %.3f V during DIS, residual decaying over %.0f ns", fb_pull_up, fb_tau_ns);
+    fb = 0.0;
     fire = 1'b0;
     slot_open = 1'b0;
     strobes = 0;
@@ -47,10 +73,18 @@ module pump_model (
   always @(posedge clk or negedge clk) begin
     slot_open <= request;
 
+    if (dis) begin
+      residual = fb_pulled_up ? fb_pull_up - vout / 4.0 : 0.0;
+      residual_at_release = residual;
+      released_at = $realtime;
+    end else begin
+      residual = residual_at_release * $exp(-($realtime - released_at) / fb_tau_ns);
+    end
+    fb = vout / 4.0 + residual;
+
     if (!idle) begin
       strobes = strobes + 1;
-      // while DIS is high the FB tap sits at VDD, so the comparator reports above target
-      decision = !dis && (vout < TARGET);
+      decision = !dis && (fb < VREF);
       if (strobes <= stale_slots) begin
         next_fire = toggle_when_stale ? strobes[1] : fire;
       end else begin

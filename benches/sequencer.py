@@ -30,14 +30,24 @@ def run(command, log_path, env=None):
     return result.stdout
 
 
-def simulate(name, top, sources, work):
+def simulate(name, top, design, work, plusargs=()):
     image = work / f"{name}.vvp"
+    sources = [*design, MODEL, ROOT / f"benches/{top}.sv"]
     run(["iverilog", "-g2012", "-DOPENROAD_CLKGATE", "-o", str(image), "-s", top, *map(str, sources)],
         work / f"{name}.compile.log")
     try:
-        return failure_count(run(["vvp", "-n", str(image)], work / f"{name}.log"))
+        return failure_count(run(["vvp", "-n", str(image), *plusargs], work / f"{name}.log"))
     except BenchError as error:
         raise BenchError(f"{name}: {error}") from error
+
+
+def platform():
+    return Path(os.environ["FLOW_HOME"]) / "platforms/ihp-sg13g2"
+
+
+def rtl_view():
+    # the RTL's clock gate is the flow's OPENROAD_CLKGATE, which holds the kit's cell
+    return [platform() / "verilog/sg13g2_stdcell.v", platform() / "cells_clkgate.v", ROOT / "rtl/lunboost_seq.sv"]
 
 
 def synthesise(work):
@@ -53,18 +63,15 @@ def synthesise(work):
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/sequencer").resolve()
     work.mkdir(parents=True, exist_ok=True)
-    platform = Path(os.environ["FLOW_HOME"]) / "platforms/ihp-sg13g2"
-    cells = platform / "verilog/sg13g2_stdcell.v"
-    # the RTL's clock gate is the flow's OPENROAD_CLKGATE, which holds the kit's cell
     views = {
-        "rtl": [cells, platform / "cells_clkgate.v", ROOT / "rtl/lunboost_seq.sv"],
-        "gates": [cells, synthesise(work)],
+        "rtl": rtl_view(),
+        "gates": [platform() / "verilog/sg13g2_stdcell.v", synthesise(work)],
     }
 
     total = 0
     for view, design in views.items():
         for name, top in BENCHES.items():
-            count = simulate(f"{view}_{name}", top, [*design, MODEL, ROOT / f"benches/{top}.sv"], work)
+            count = simulate(f"{view}_{name}", top, design, work)
             print(f"{view}_{name}_failures = {count}")
             total += count
     print(f"failures = {total}")

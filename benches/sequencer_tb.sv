@@ -60,6 +60,9 @@ module sequencer_tb;
   bit discharged = 1'b0;
   logic pump_en_before = 1'b0;
   time clk_rise = 0;
+  time en_rise = 0;
+  real vout_at_en = 0.0;
+  real residual_at_en = 0.0;
 
   always @(posedge clk) begin
     clk_rise = $time;
@@ -67,8 +70,12 @@ module sequencer_tb;
   end
 
   // EN rises only from its flip-flop, so only at a rising CLK edge
-  always @(posedge pump_en) if (rst_n && $time != clk_rise)
-    fail($sformatf("EN rose %0t after a CLK edge", $time - clk_rise));
+  always @(posedge pump_en) begin
+    en_rise = $time;
+    vout_at_en = pump.vout;
+    residual_at_en = pump.residual;
+    if (rst_n && $time != clk_rise) fail($sformatf("EN rose %0t after a CLK edge", $time - clk_rise));
+  end
 
   // stopping requests reach the outputs without a CLK edge, once the reset has been released
   always @(enable or discharge) if (released >= 3) check_at_once("request changed");
@@ -85,7 +92,7 @@ module sequencer_tb;
     if (discharging && !pump_dis) fail("discharge interval flagged without DIS");
 
     if (ready && !(pump_en && !pump_dis)) fail("READY without EN, or with DIS");
-    if (ready && pump.vout < 3.84) fail($sformatf("READY with VOUT at %.3f V", pump.vout));
+    if (ready && pump.vout < 3.84) fail($sformatf("READY with VOUT at %.3f V, below 3.84 V", pump.vout));
     if (ready && !pump.valid_cycle) fail("READY before FIRE went high and then low");
 
     if (pump_dis) discharged = 1'b1;
@@ -106,6 +113,7 @@ module sequencer_tb;
   end
 
   time start;
+  time rise;
   int n;
   int offsets[3] = '{10, 25, 45};
 
@@ -245,6 +253,27 @@ module sequencer_tb;
     enable = 1'b1;
     wait_enabled(5, "enable after a stop with no discharge");
     wait_ready(150, "after a rise resumed from mid-range");
+
+    $display("case: re-enable after a whole discharge interval with the enable request held");
+    cycles(50);
+    if (!ready) fail("not in regulation before the discharge");
+    discharge = 1'b1;
+    cycles(10);
+    discharge = 1'b0;
+    wait_enabled(400, "after the discharge interval with the enable request held");
+    $display("  EN with VOUT at %.3f V and FB %.3f V above VOUT/4", vout_at_en, residual_at_en);
+
+    // VOUT is sampled just after every CLK edge, when the model has stepped it
+    for (n = 0; n < 400 && pump.vout < 3.84; n++) begin
+      @(clk);
+      #1;
+    end
+    rise = $time - en_rise;
+    if (pump.vout < 3.84) fail("VOUT not at 3.84 V 20 us after the re-enable");
+    else if (rise > 12us) fail($sformatf("VOUT reached 3.84 V %.2f us after the re-enable, over 12 us", rise / 1000.0));
+    else $display("  VOUT at 3.84 V %.2f us after the re-enable", rise / 1000.0);
+    cycles(1);
+    wait_ready(150, "after the re-enable");
 
     enable = 1'b0;
     cycles(10);

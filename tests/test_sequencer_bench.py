@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import re
 import sys
 
 import pytest
@@ -47,3 +48,35 @@ def test_tool_that_fails_to_run_fails(tmp_path):
         sequencer.run([sys.executable, "-c", "raise SystemExit(3)"], tmp_path / "log")
     with pytest.raises(OSError):
         sequencer.run(["no-such-simulator"], tmp_path / "log")
+
+
+REENABLE_CASE = "case: re-enable after a whole discharge interval with the enable request held"
+# the old circuit's divider: FB pulled up to VDD during DIS, 2.5 us to decay at tt
+OLD_DIVIDER = ["+fb_pull_up=1.2", "+fb_tau_ns=2500"]
+
+
+def bench_log(tmp_path, plusargs=()):
+    count = sequencer.simulate("bench", "sequencer_tb", sequencer.rtl_view(), tmp_path, plusargs)
+    return count, (tmp_path / "bench.log").read_text()
+
+
+def test_reenable_case_passes_with_the_divider_holding_its_ratio(tmp_path):
+    count, log = bench_log(tmp_path)
+    assert count == 0
+    case_log = log.split(REENABLE_CASE, 1)[1]
+    rise = re.search(r"VOUT at 3\.84 V ([\d.]+) us after the re-enable", case_log)
+    assert rise and 3.0 < float(rise.group(1)) < 6.0
+    assert "READY after" in case_log
+
+
+def test_old_divider_raises_ready_below_target(tmp_path):
+    count, log = bench_log(tmp_path, OLD_DIVIDER)
+    assert count > 0
+    case_log = log.split(REENABLE_CASE, 1)[1]
+    assert re.search(r"^FAIL at \d+ ns: READY with VOUT at [0-3]\.\d+ V, below 3\.84 V$", case_log, re.MULTILINE)
+
+
+@pytest.mark.parametrize("plusarg", ["+fb_pull_up=1.2V", "+fb_tau_ns=", "+fb_tau_ns=0"])
+def test_garbled_model_setting_fails(tmp_path, plusarg):
+    with pytest.raises(sequencer.BenchError):
+        sequencer.simulate("bench", "sequencer_tb", sequencer.rtl_view(), tmp_path, [plusarg])
