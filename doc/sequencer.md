@@ -57,7 +57,25 @@ The flow builds a clock tree only below the gate, because a tree on CLK would to
 
 ## Verification
 
-The bench drives the sequencer with a behavioural model of the pump: each fired slot adds 60 mV, the 5 uA load takes 12.5 mV per slot, the stack takes VOUT from 4.16 V to 0.2 V in 226 slots, and FIRE can be held stale or toggled for a set number of strobes after IDLE falls. On every cycle it checks that EN and DIS are never high together, that READY comes only with EN, with VOUT at 3.84 V or more and after a valid FIRE high and low, and that EN returns after a discharge only with VOUT below 0.2 V. On every change of a request it checks, 1 ns later, that a low enable request or a high discharge request has taken EN and READY low and DIS high, and it fails any rise of EN away from a rising CLK edge. Its cases are a rise from 0 V, EN dropped after READY, FIRE low alone with VOUT above target, a comparator toggling while the bias starts, DIS over a held enable, an enable requested during a short discharge request, a stale FIRE low after a discharge, enable requests dropped 10, 25 and 45 ns after a CLK edge in the rise, a discharge requested 20 ns after a CLK edge in regulation, and EN dropped mid-rise. The reset test checks the outputs in reset with unknown inputs, then checks them for unknown values on every cycle of 9000 cycles of random requests, with a second reset in mid-run. Both run on the RTL, with the kit's model of the clock gate, and on the netlist of the flow's synthesis with the kit's cell models, and `benches/sequencer.py` prints the failure count. The RTL of commit bd667ea, whose outputs all came from flip-flops, fails this bench with 69 failures.
+The bench drives the sequencer with a behavioural model of the pump: each fired slot adds 60 mV, the 5 uA load takes 12.5 mV per slot, the stack takes VOUT from 4.16 V to 0.2 V in 226 slots, and FIRE can be held stale or toggled for a set number of strobes after IDLE falls.
+
+The model's comparator fires a slot while FB is below VREF (1.0 V). FB is VOUT/4 plus a residual that stands for the charge left on the divider's compensation capacitors by a discharge. While DIS is high the residual is the level at which FB is held less VOUT/4, and after DIS falls it decays exponentially. By default the residual is zero, as in a divider whose taps keep their ratio of VOUT through a discharge. Two plusargs of vvp model the divider of the signed-off circuit instead, whose pull-up held FB at VDD through a discharge (Design review, R20). A value that is not a number in its range stops the run before a failure count is printed.
+
+| plusarg | meaning | signed-off circuit |
+|---|---|---|
+| +fb_pull_up=V | FB while DIS is high, so the residual at release is V - VOUT/4 (default none, residual 0) | VDD |
+| +fb_tau_ns=T | time constant of the residual's decay after DIS falls (default 2500) | about 2500 at tt, 4000 at slow |
+
+On every cycle the bench checks that EN and DIS are never high together, that READY comes only with EN, with VOUT at 3.84 V or more and after a valid FIRE high and low, and that EN returns after a discharge only with VOUT below 0.2 V. On every change of a request it checks, 1 ns later, that a low enable request or a high discharge request has taken EN and READY low and DIS high, and it fails any rise of EN away from a rising CLK edge. Its cases are a rise from 0 V, EN dropped after READY, FIRE low alone with VOUT above target, a comparator toggling while the bias starts, DIS over a held enable, an enable requested during a short discharge request, a stale FIRE low after a discharge, enable requests dropped 10, 25 and 45 ns after a CLK edge in the rise, a discharge requested 20 ns after a CLK edge in regulation, EN dropped mid-rise, and a re-enable after a whole discharge interval. The last case raises a 1 us discharge request in regulation with the enable request held, so EN returns on the first edge after the interval, and it fails if VOUT reaches 3.84 V more than 12 us after EN rises. The check of VOUT at READY on every cycle covers the rise. The reset test checks the outputs in reset with unknown inputs, then checks them for unknown values on every cycle of 9000 cycles of random requests, with a second reset in mid-run. Both run on the RTL, with the kit's model of the clock gate, and on the netlist of the flow's synthesis with the kit's cell models, and `benches/sequencer.py` prints the failure count. The RTL of commit bd667ea, whose outputs all came from flip-flops, fails this bench with 69 failures.
+
+With the default model, `python3 benches/sequencer.py` on commit 3ff13ba gave 0 failures in each of its four runs, and in the re-enable case VOUT reached 3.84 V 4.05 us after EN rose. The same bench with the signed-off circuit's divider fails, with the same figures on the RTL and on the synthesised netlist (sequencer_tb through `simulate` of benches/sequencer.py, commit 3ff13ba):
+
+| +fb_pull_up, +fb_tau_ns | bench failures | residual when EN rises | VOUT at READY in the re-enable case | rise to 3.84 V after the re-enable |
+|---|---|---|---|---|
+| 1.2 V, 2500 ns | 62 | 1.153 V | 2.907 V | 8.00 us |
+| 1.08 V, 4000 ns | 189 | 1.053 V | 0.985 V | 12.40 us (fails) |
+
+The first row stands for the tt corner and the second for the slow corner, whose residual at release is 1.07 V. The whole circuit gave READY with VOUT at 2.98 V and 3.84 V 7.8 us after EN at tt, and 3.84 V 11.3 to 12.5 us after EN at slow (Design review, R20). The tests in tests/test_sequencer_bench.py run the RTL bench with the default model, which must pass the re-enable case, and with +fb_pull_up=1.2 +fb_tau_ns=2500, which must fail it with READY below 3.84 V. The planted fault tests/faults/ready_on_fire_low.patch, which raises READY on FIRE low alone, gave 176 failures in each of the two bench views on a copy of commit 3ff13ba.
 
 The flow script `flow/run_flow.sh` takes the RTL through the stock OpenROAD flow for ihp-sg13g2 in build/flow, with the slow and fast libraries as corners and a 5% derate. It then times the routed design with its extracted parasitics, one library per session, and reads the routing DRC report and the antenna check of the route log.
 
