@@ -6,7 +6,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout plot rule-check clean tt test crossings tolerance model-fault sequencer flow cosim cosim-demo plots plots-rise plots-regulation plots-stress
+.PHONY: all netlists layout plot rule-check clean tt test crossings tolerance model-fault sequencer flow cosim cosim-demo plots plots-signoff plots-rise plots-regulation plots-stress
 
 all: netlists layout
 
@@ -39,12 +39,17 @@ rule-check: build/layout/cp_core.gds
 tt: netlists layout cosim
 	signoff sim signoff/lunboost.toml rise --corner tt
 
+# the record of the sign-off run lets `make plots-signoff` draw the datasheet from it afterwards
 test: netlists layout cosim
 	python3 -m pytest -q tests
 	$(PYTHON_EXE) layout/rule_check.py build/layout/cp_core.gds
+	@mkdir -p build/plots
 	status=0; \
 	signoff run signoff/cp_core.toml || status=1; \
-	signoff run signoff/lunboost.toml || status=1; \
+	printf 'commit %s\ncommand %s\n' "$$(git describe --always --dirty)" "signoff run signoff/lunboost.toml" > build/plots/signoff.run; \
+	run=0; signoff run signoff/lunboost.toml || run=$$?; \
+	echo "status $$run" >> build/plots/signoff.run; \
+	[ $$run -eq 0 ] || status=1; \
 	exit $$status
 
 CROSSING_BENCHES = startup rail timing discharge comparator stage
@@ -83,6 +88,14 @@ PLOT_CORNERS_regulation = tt
 PLOT_CORNERS_stress = tt,slow,fast
 
 plots: plots-rise plots-regulation plots-stress
+
+# every plot from the last `make test` run of this tree
+plots-signoff:
+	python3 doc/plots.py rise --run build/signoff/lunboost --corners $(PLOT_CORNERS_rise)
+	python3 doc/plots.py regulation --run build/signoff/lunboost --corners $(PLOT_CORNERS_regulation)
+	python3 doc/plots.py stress --run build/signoff/lunboost --corners $(PLOT_CORNERS_stress)
+	@for corner in $$(echo $(PLOT_CORNERS_stress) | tr , ' '); do \
+	  echo "$$corner:"; python3 doc/plots.py plates --run build/signoff/lunboost --corners $$corner; done
 
 # the run's exit status is kept with its commit and command, and the caption reports a failed row
 plots-rise plots-regulation plots-stress: plots-%: netlists layout cosim

@@ -54,12 +54,19 @@ save v(vout) v(vdd) v(en) v(dis) v(fire) v(idle) v(enable) v(discharge) v(ready)
 + v(xdut.xdischarge.n1) v(xdut.xdischarge.n2) v(xdut.xdischarge.n3) v(xdut.xdischarge.n4)
 + v(xdut.xdischarge.disb) v(xdut.xdischarge.soft)
 + v(xdut.xpump.da) v(xdut.xpump.db)
-* the run ends just after READY, or 12 us after EN at the latest with the figures that need READY missing
+* the run ends once READY has risen and VOUT has reached 3.84 V after the re-enable, or 12 us after
+* EN at the latest, with the figures that need them missing
 stop when v(ready) > 0.6
 tran 0.25n 34u
-let ready_stop = time[length(time) - 1] + 20n
 delete all
-stop when time > $&ready_stop
+let vout_now = v(vout)[length(v(vout)) - 1]
+if vout_now < 3.84
+  stop when v(vout) > 3.84
+  resume
+  delete all
+end
+let finish_stop = time[length(time) - 1] + 20n
+stop when time > $&finish_stop
 resume
 write stress.raw
 let finish = time[length(time) - 1]

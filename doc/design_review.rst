@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each entry is a case that was worked through the plan against the requirements before design work and failed, with the fix taken and the test or run that covers it. Entries R1 to R10 were found before any circuit existed. Entries S1 to S3 were found later by reading the plan, and were then run on the circuit where a block existed. Entry C1 is a change of the architecture made during design, reviewed in the same form. Entries R11 to R19 were found in the first whole circuit, with the runs named in each, and entry C2 is a change of the pump core made while they were fixed. Entries C3 to C5 were found once the wire loads, the drawn core and the sequencer were in the whole circuit.
+Each entry is a case that was worked through the plan against the requirements before design work and failed, with the fix taken and the test or run that covers it. Entries R1 to R10 were found before any circuit existed. Entries S1 to S3 were found later by reading the plan, and were then run on the circuit where a block existed. Entry C1 is a change of the architecture made during design, reviewed in the same form. Entries R11 to R19 were found in the first whole circuit, with the runs named in each, and entry C2 is a change of the pump core made while they were fixed. Entries C3 to C5 were found once the wire loads, the drawn core and the sequencer were in the whole circuit. Entries R20 to R25 were found in the signed-off circuit, with the divider and discharge stack rerun alone after a discharge, the re-enable bench run on past its end, and `.ci/run` timed on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,33 @@ Each entry is a case that was worked through the plan against the requirements b
      - moderate
      - None yet. The stress, rise and regulation rows are met in the whole circuit with these edges. A first attempt, a main driver with a Miller ramp (commit 7091bd4), gave 2.27 to 2.71 ns at the core at tt, but it was not taken, because its timing-bench edges lie within 0.04 ns of both limits, it adds 19 uA at tt and the auxiliary fall still follows the main rise (design note: Main driver: edge set by a Miller ramp). Until a driver is taken, the timing rows judge the drivers into lumped loads only. The regulation bench now prints the main and auxiliary edges at the core apart.
      - open, listed as core_driver_edges
+   * - R20
+     - Re-enable after a discharge. While DISCHG was high, MPU held FB at VDD, and when DIS fell the divider's compensation capacitors left FB 1.19 V (tt), 1.07 V (slow) and 1.30 V (fast) above VOUT/4, decaying through about 1.75 MOhm per section. The comparator's trip after a re-enable then sat far below target (3.06 V 4 us after release at tt, 3.82 V only after 12 us at slow), so FIRE went high and low with VOUT near 1.5 to 3 V, READY rose far below target, and VOUT reached 3.84 V 7.8 us after EN at tt and 11.3 to 12.5 us at slow. With DIS held the pull-up drew 0.90 to 1.52 uA through the divider, over its 1 uA. The re-enable bench stopped 3 us after EN and the sequencer bench's pump model set FIRE from VOUT alone, so neither saw it.
+     - serious
+     - FIX_R20
+     - TEST_R20
+   * - R21
+     - Sign-off time. `.ci/run` took 8061 s on 8 cores for commit 2afe8c3 and 5938 s for 373c2c6, against 7200 s for a submission to land and the 30 minute aim. Whole-circuit runs cost 85 to 135 s of CPU per simulated microsecond, and the sign-off simulated about 300 us of whole circuit, including the whole pump again in the model's pump fit and a discharge stretch in both the stress and the re-enable bench.
+     - serious
+     - FIX_R21
+     - wall time and total CPU of `.ci/run` on a clean clone, recorded in the README with the CPU per bench; open as ci_time in the pending list (design note: Whole-circuit CPU time)
+   * - R22
+     - The technique has no figure at the drawn core, where the pumped nodes float through the main edge, and the pending edge item chases the timing bench's 2 to 4 ns at the core.
+     - moderate
+     - Not built yet. The backward charge through each main transfer device per period becomes the figure, with the conventional stage beside it, and the edge rows stay at the driver outputs into the lumped load.
+     - open, listed as core_backflow; core_driver_edges stays listed until then
+   * - R23
+     - cp_pump carried 120 fF on DA and DB and 100 fF on DC and DD for the phase lines along the five stages, which the extracted core already holds, so they were counted twice.
+     - minor
+     - Only the wiring from the drivers to the core's edge stays, 20 fF on each phase line.
+     - whole-circuit benches at tt, slow and fast in the sign-off run
+   * - R24
+     - README and datasheet named different worst stress devices, the rail charge per fired slot held only early in the rise, no document said that a discharge needs CLK, and the datasheet's plots came from three commits, one of them a schematic run that missed a row.
+     - minor
+     - Figures and plots are taken from one sign-off run of the current design, the charge per fired slot is given in regulation too, and the datasheet states that DIS acts only while CLK runs.
+     - read; plots drawn from the sign-off run's own folder
+   * - R25
+     - `make tt`, the README's first command, failed on a fresh clone, because the rise bench simulates the drawn core and the target did not build its layout.
+     - minor
+     - `make tt` builds the layout as well as the netlists and the co-simulation image.
+     - `make tt` on a fresh clone with an empty HOME

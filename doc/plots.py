@@ -90,13 +90,21 @@ def read_stamp(text):
     return fields["commit"], fields["command"], int(fields["status"])
 
 
+# a whole sign-off run, set by --run, serves every plot from one commit
+SIGNOFF_RUN = None
+
+
 def stamp(bench):
-    return read_stamp(read_text(os.path.join(STAMPS, f"{bench}.run")))
+    name = "signoff" if SIGNOFF_RUN else bench
+    return read_stamp(read_text(os.path.join(STAMPS, f"{name}.run")))
 
 
 def run_folder(bench, corner):
     # a row with its own supply runs in a folder named after it, such as tt_vdd_1.32
-    folder = os.path.join(RUNS, f"lunboost.sim.{bench}", "spec", bench)
+    if SIGNOFF_RUN:
+        folder = os.path.join(SIGNOFF_RUN, "spec", bench)
+    else:
+        folder = os.path.join(RUNS, f"lunboost.sim.{bench}", "spec", bench)
     supply = SUPPLIES.get(bench)
     return os.path.join(folder, f"{corner}_vdd_{supply}" if supply else corner)
 
@@ -261,7 +269,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("part", choices=["rise", "regulation", "stress", "plates"])
     parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--run", help="folder of a whole sign-off run, such as build/signoff/lunboost")
     arguments = parser.parse_args(argv)
+    global SIGNOFF_RUN
+    SIGNOFF_RUN = arguments.run
     corners = [corner for corner in arguments.corners.split(",") if corner]
 
     try:

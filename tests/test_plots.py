@@ -77,6 +77,14 @@ def test_run_record():
     assert "exited with 1" in plots.caption(commit, command, 1)
 
 
+def test_run_folder_of_a_sign_off_run(monkeypatch):
+    monkeypatch.setattr(plots, "SIGNOFF_RUN", "run")
+    assert plots.run_folder("stress", "slow") == os.path.join("run", "spec", "stress", "slow_vdd_1.32")
+    assert plots.run_folder("rise", "fast") == os.path.join("run", "spec", "rise", "fast")
+    monkeypatch.setattr(plots, "SIGNOFF_RUN", None)
+    assert plots.run_folder("rise", "fast").endswith(os.path.join("lunboost.sim.rise", "spec", "rise", "fast"))
+
+
 def test_run_record_unfinished():
     with pytest.raises(plots.PlotError, match="did not finish"):
         plots.read_stamp(case("unfinished.run"))
