@@ -5,6 +5,7 @@ import resource
 import subprocess
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +17,7 @@ import lunboost  # noqa: E402
 LIMITS = ROOT / "signoff/lunboost.limits.toml"
 ANALOG = ROOT / "spice/lunboost_analog.spice"
 RISE_DECK = ROOT / "benches/rise.sp"
+PRESET = ROOT / "benches/preset.inc"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 
@@ -71,7 +73,8 @@ class Runner:
         (work / ".spiceinit").write_text(
             "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n" + osdi)
         self.stdcells = work / "stdcells.spice"
-        self.stdcells.write_text(kit_cells(pdk / STDCELLS, netlist, ("sg13g2_buf_1", "sg13g2_buf_2")))
+        cells = ("sg13g2_buf_1", "sg13g2_buf_2", MAIN_GATE, AUX_GATE)
+        self.stdcells.write_text(kit_cells(pdk / STDCELLS, netlist, cells))
 
     def run(self, name, body, names, header=None):
         deck = self.work / f"{name}.sp"
@@ -246,23 +249,23 @@ rusage
 """
 
 
-def pump_deck(vout):
-    """Pump alone with every slot firing and VOUT held, from preset nodes, windows from the first slot."""
+def pump_deck(vout, phases):
+    """Core and drivers on their rail, with bench phases firing every slot and VOUT held, from preset nodes."""
     return f"""
-{SOURCES}
-venable enableb 0 0
-{FIRING_PUMP}
+{BLOCK_SOURCES}
+{phase_sources(phases)}
+{DRIVEN_PUMP}
 vhold hold 0 {vout}
 rhold hold vout 1
 
 .param vpreset={vout}
-.include {ROOT}/benches/preset.inc
+{core_preset(PRESET.read_text())}
 
 .control
 set num_threads=1
 save i(vhold) v(xdut.xpump.vrail) v(xdut.xpump.da)
 
-* the preset pump may take a few slots to fire, so the windows count from its first main phase
+* windows counted from the first main phase
 stop when v(xdut.xpump.da) > 0.5
 tran 0.25n {PUMP_LIMIT:.4g}
 let first = time[length(time) - 1]
@@ -347,6 +350,117 @@ vfire fireb 0 0
 xfire fire fireb vdd 0 sg13g2_inv_1
 """ + PUMP_ONLY
 
+# supply, reference and IDLE for the block bench of the core, its drivers and their rail
+BLOCK_SOURCES = """
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vreference referencesource 0 1.0
+rreference referencesource vref 10k
+vidle idleb 0 {vdd}
+xidle idle idleb vdd 0 sg13g2_inv_1
+"""
+
+# the extracted core holds the phase lines along its stages, so only the short run from each
+# driver to the core's edge is added here, in place of cp_pump's estimated loads on DA to DD
+DRIVEN_PUMP = """
+.subckt driven_pump PA PB PC PD NBIAS IDLE VDD VREF VOUT VSS
+xrail VDD VREF NBIAS IDLE VRAIL VRAIL VSS cp_rail
+xdriverA PA DA VRAIL VSS cp_driver
+xdriverB PB DB VRAIL VSS cp_driver
+xdriverC PC DC VRAIL VSS cp_driver_aux
+xdriverD PD DD VRAIL VSS cp_driver_aux
+xcore DA DB DC DD VDD VOUT VSS cp_core
+xwireDA DA VSS cparasitic c=20f
+xwireDB DB VSS cparasitic c=20f
+xwireDC DC VSS cparasitic c=20f
+xwireDD DD VSS cparasitic c=20f
+xwirePA PA VSS cparasitic c=10f
+xwirePB PB VSS cparasitic c=10f
+xwirePC PC VSS cparasitic c=10f
+xwirePD PD VSS cparasitic c=10f
+xwireRail VRAIL VSS cparasitic c=150f
+.ends driven_pump
+
+.subckt pump_block PA PB PC PD IDLE VDD VREF VOUT VSS
+xbias VDD IDLE NBIAS PBIAS VSS cp_bias
+xpump PA PB PC PD NBIAS IDLE VDD VREF VOUT VSS driven_pump
+.ends pump_block
+
+xdut pa pb pc pd idle vdd vref vout 0 pump_block
+"""
+
+
+@dataclass(frozen=True)
+class Slot:
+    aux_return: float
+    main_fall: float
+    main_rise: float
+    aux_fall: float
+
+
+@dataclass(frozen=True)
+class Phases:
+    rising: Slot
+    falling: Slot
+
+
+# phase generator outputs at the driver inputs, in seconds from the CLK edge that opens the slot to
+# each phase edge, all at half VDD; measured in a copy of the timing bench with PA to PD saved, run on
+# commit 373c2c6, whose generator and drivers are those of the sign-off run of 2afe8c3
+PHASES = {
+    "tt": Phases(rising=Slot(0.425e-9, 8.164e-9, 14.397e-9, 16.589e-9),
+                 falling=Slot(0.406e-9, 9.144e-9, 15.598e-9, 17.776e-9)),
+    "slow": Phases(rising=Slot(0.663e-9, 10.347e-9, 17.937e-9, 20.972e-9),
+                   falling=Slot(0.618e-9, 11.508e-9, 19.312e-9, 22.261e-9)),
+    "fast": Phases(rising=Slot(0.289e-9, 6.602e-9, 11.872e-9, 13.466e-9),
+                   falling=Slot(0.274e-9, 7.246e-9, 12.809e-9, 14.393e-9)),
+}
+PHASE_START = 50e-9
+PHASE_EDGE = 0.1e-9
+MAIN_GATE = "sg13g2_and2_1"
+AUX_GATE = "sg13g2_nand2_1"
+
+
+def phase_timing(corner):
+    if corner not in PHASES:
+        raise BenchError(f"no phase timing for corner {corner}")
+    phases = PHASES[corner]
+    for slot in (phases.rising, phases.falling):
+        if not 0 < slot.aux_return < slot.main_fall < slot.main_rise < slot.aux_fall < SLOT:
+            raise BenchError(f"phase timing of corner {corner} is out of order: {slot}")
+    return phases
+
+
+def phase_source(node, gate, start, stop):
+    # the generator's own output gates with their second input tied high: an AND for a main phase,
+    # which is high from start to stop, and a NAND for an auxiliary phase, which is low then
+    return (f"v{node} {node}s 0 pulse(0 {{vdd}} {start - PHASE_EDGE / 2:.6g} {PHASE_EDGE:.4g} {PHASE_EDGE:.4g} "
+            f"{stop - start - PHASE_EDGE:.6g} {2 * SLOT:.4g})\n"
+            f"x{node} {node} {node}s vdd vdd 0 {gate}\n")
+
+
+def phase_sources(phases):
+    """PA to PD firing every slot from PHASE_START: branch A in slots opened by a CLK rise, B by a fall."""
+    rise, fall, period = PHASE_START, PHASE_START + SLOT, 2 * SLOT
+    a, b = phases.rising, phases.falling
+    return (phase_source("pa", MAIN_GATE, rise + a.main_rise, fall + b.main_fall)
+            + phase_source("pc", AUX_GATE, rise + a.aux_fall, fall + b.aux_return)
+            + phase_source("pb", MAIN_GATE, fall + b.main_rise, rise + period + a.main_fall)
+            + phase_source("pd", AUX_GATE, fall + b.aux_fall, rise + period + a.aux_return))
+
+
+def core_preset(text):
+    """The whole-circuit preset without its phase generator groups, which the block bench lacks."""
+    groups = []
+    for group in re.split(r"\n\s*\n", text):
+        lines = [line for line in group.splitlines() if "xphasegen" not in line.lower()]
+        if any(line.lower().startswith(".ic") for line in lines):
+            groups.append("\n".join(lines))
+    kept = "\n\n".join(groups)
+    if "xdut.xpump.xcore.s1" not in kept.lower() or "vpreset" not in kept:
+        raise BenchError("the preset holds no stage voltages of the core")
+    return kept + "\n"
+
 
 def nominal_vdd(corner):
     with open(LIMITS, "rb") as handle:
@@ -405,6 +519,7 @@ def main():
     nominal = corner_run(work, corner, vdd)
     yielding = abs(vdd - YIELD_VDD) < 1e-9
     bounds = limits()
+    phases = phase_timing(corner)
     runner = Runner(work, header, netlist)
     out = {}
 
@@ -432,7 +547,7 @@ def main():
     window_names = [f"window{k}_a" for k in range(len(PUMP_WINDOWS))]
     currents, rails = [], []
     for vout in PUMP_VOUTS:
-        held = runner.run(f"pump{vout:g}v", pump_deck(vout), window_names + ["vrail_v"])
+        held = runner.run(f"pump{vout:g}v", pump_deck(vout, phases), window_names + ["vrail_v"])
         current = lunboost.settled([held[name] for name in window_names])
         currents.append(current)
         rails.append(held["vrail_v"])

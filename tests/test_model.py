@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -223,3 +224,62 @@ def test_transistor_rise_only_in_the_corner_run():
     assert not bench.corner_run(Path("spec/model/slow_vdd_1.08"), "slow", 1.08)
     assert not bench.corner_run(Path("spec/model/tt_vdd_1.08"), "tt", 1.08)
     assert bench.corner_run(Path("spec/model/tt"), "tt", 1.2)
+
+
+# pump block bench
+
+def pulse_edges(sources, node):
+    match = re.search(rf"^v{node} \S+ 0 pulse\(0 \{{vdd\}} (\S+) (\S+) (\S+) (\S+) (\S+)\)$", sources, re.MULTILINE)
+    delay, rise, fall, width, period = (float(value) for value in match.groups())
+    return delay + rise / 2, delay + rise + width + fall / 2, period
+
+
+def test_phase_sources_follow_the_generator_timing():
+    rising = bench.Slot(0.5e-9, 8e-9, 14e-9, 16e-9)
+    falling = bench.Slot(0.4e-9, 9e-9, 15.5e-9, 18e-9)
+    sources = bench.phase_sources(bench.Phases(rising=rising, falling=falling))
+    start, slot = bench.PHASE_START, bench.SLOT
+    assert pulse_edges(sources, "pa") == pytest.approx((start + 14e-9, start + slot + 9e-9, 2 * slot))
+    assert pulse_edges(sources, "pc") == pytest.approx((start + 16e-9, start + slot + 0.4e-9, 2 * slot))
+    assert pulse_edges(sources, "pb") == pytest.approx((start + slot + 15.5e-9, start + 2 * slot + 8e-9, 2 * slot))
+    assert pulse_edges(sources, "pd") == pytest.approx((start + slot + 18e-9, start + 2 * slot + 0.5e-9, 2 * slot))
+    assert re.search(r"^xpa pa pas vdd vdd 0 sg13g2_and2_1$", sources, re.MULTILINE)
+    assert re.search(r"^xpd pd pds vdd vdd 0 sg13g2_nand2_1$", sources, re.MULTILINE)
+
+
+def test_turnoff_and_overlap_of_every_corner():
+    for corner in ("tt", "slow", "fast"):
+        phases = bench.phase_timing(corner)
+        for slot in (phases.rising, phases.falling):
+            assert 5e-9 < slot.main_rise - slot.main_fall < 9e-9
+            assert 1e-9 < slot.aux_fall - slot.main_rise < 4e-9
+
+
+def test_phase_timing_refuses_unknown_corner_and_wrong_order(monkeypatch):
+    with pytest.raises(bench.BenchError):
+        bench.phase_timing("slow_hot")
+    swapped = bench.Slot(0.4e-9, 15e-9, 9e-9, 18e-9)
+    monkeypatch.setitem(bench.PHASES, "tt", bench.Phases(rising=swapped, falling=swapped))
+    with pytest.raises(bench.BenchError):
+        bench.phase_timing("tt")
+
+
+def test_core_preset_drops_the_phase_generator():
+    kept = bench.core_preset(bench.PRESET.read_text())
+    assert "xphasegen" not in kept
+    assert ".ic v(xdut.xpump.xcore.s1)={vdd + stage}" in kept
+    assert ".ic v(xdut.xpump.dc)=1.0" in kept
+
+
+def test_core_preset_without_stage_voltages_fails():
+    with pytest.raises(bench.BenchError):
+        bench.core_preset("* phase generator only\n.ic v(xdut.xpump.xphasegen.ga)=0\n")
+    with pytest.raises(bench.BenchError):
+        bench.core_preset("")
+
+
+def test_pump_deck_simulates_no_phase_generator():
+    deck = bench.pump_deck(4.0, bench.phase_timing("tt"))
+    assert "cp_phasegen" not in deck and "cp_pump" not in deck
+    assert "xcore DA DB DC DD VDD VOUT VSS cp_core" in deck
+    assert ".param vpreset=4.0" in deck
