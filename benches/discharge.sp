@@ -6,8 +6,10 @@ RSUP vsup vdd 1
 VREQ request 0 PWL(0 {vdd} 500n {vdd} 501n 0)
 XREQ dischg request vdd 0 sg13g2_inv_1
 
-* divider and stack
-XDIV vout t3 t2 fb 0 cp_divider
+* divider and stack, the divider's ends through ammeters
+VDIVTOP vout divtop 0
+VDIVGND divgnd 0 0
+XDIV divtop t3 t2 fb divgnd cp_divider
 XDIS vout t3 t2 fb dischg vdd 0 cp_discharge
 
 * 20 pF load plus the core capacitance that follows VOUT down
@@ -33,76 +35,45 @@ XDIVI top t3i t2i fbi 0 cp_divider
 
 .control
 set num_threads=1
-save vout t3 t2 fb dischg xdis.soft xdis.n1 xdis.n2 xdis.n3 xdis.n4 vtop#branch
+save vout t3 t2 fb dischg vdd xdis.soft xdis.disb xdis.n1 xdis.n2 xdis.n3 xdis.n4 vtop#branch vdivtop#branch vdivgnd#branch
 tran 5n 20.5u
 
 let itop = -vtop#branch*1e6
 meas tran idiv_ua avg itop from=10u to=20u
+
+* divider on the stack with DIS held, the current that leaves it to ground and back into VOUT
+let iheld = vdivgnd#branch*1e6
+let ireturn = -vdivtop#branch*1e6
+let iheld = iheld + ireturn*(ireturn gt 0)
+meas tran idiv_held_ua avg iheld from=19.5u to=20.5u
 meas tran vout_final_v find v(vout) at=20.5u
 let vhalf = 0.5*vecmax(v(dischg))
 meas tran t_discharge trig v(dischg) val=$&vhalf rise=1 targ v(vout) val=0.2 fall=1
 let t_discharge_us = t_discharge*1e6
 
-* terminal pairs of the stack with bulk on source, upper devices first
+* terminal pairs, bulk on source in the isolated PWells, upper devices first
 let n1 = v(xdis.n1)
 let n2 = v(xdis.n2)
 let n3 = v(xdis.n3)
 let n4 = v(xdis.n4)
 let soft = v(xdis.soft)
-let vmax_upper_v = vecmax(abs(n2-n1))
-let pairs = vecmax(abs(v(fb)-n1))
-if pairs > vmax_upper_v
-  let vmax_upper_v = pairs
-end
-let pairs = vecmax(abs(v(fb)-n2))
-if pairs > vmax_upper_v
-  let vmax_upper_v = pairs
-end
-let pairs = vecmax(abs(n3-n2))
-if pairs > vmax_upper_v
-  let vmax_upper_v = pairs
-end
-let pairs = vecmax(abs(v(t2)-n2))
-if pairs > vmax_upper_v
-  let vmax_upper_v = pairs
-end
-let pairs = vecmax(abs(v(t2)-n3))
-if pairs > vmax_upper_v
-  let vmax_upper_v = pairs
-end
-let pairs = vecmax(abs(n4-n3))
-if pairs > vmax_upper_v
-  let vmax_upper_v = pairs
-end
-let pairs = vecmax(abs(v(t3)-n3))
-if pairs > vmax_upper_v
-  let vmax_upper_v = pairs
-end
-let pairs = vecmax(abs(v(t3)-n4))
-if pairs > vmax_upper_v
-  let vmax_upper_v = pairs
-end
-let pairs = vecmax(abs(v(vout)-n4))
-if pairs > vmax_upper_v
-  let vmax_upper_v = pairs
-end
-let pairs = vecmax(abs(v(vout)-v(t3)))
-if pairs > vmax_upper_v
-  let vmax_upper_v = pairs
+let disb = v(xdis.disb)
+let supply = v(vdd)
+let vmax_upper_v = 0
+foreach pair vout-n4 vout-t3 t3-n4 n4-n3 t3-n3 n3-n2 t2-n3 t2-n2 n2-n1 fb-n2 fb-n1
+  let pairs = vecmax(abs($pair))
+  if pairs > vmax_upper_v
+    let vmax_upper_v = pairs
+  end
 end
 
+* then the bottom device, the pull-up, the soft-start and the inverter
 let vmax_stack_v = vmax_upper_v
-let pairs = vecmax(abs(soft-n1))
-if pairs > vmax_stack_v
-  let vmax_stack_v = pairs
-end
-let pairs = vecmax(abs(soft))
-if pairs > vmax_stack_v
-  let vmax_stack_v = pairs
-end
-let pairs = vecmax(abs(n1))
-if pairs > vmax_stack_v
-  let vmax_stack_v = pairs
+foreach pair n1 soft n1-soft fb-disb fb-supply disb-supply soft-disb soft-supply disb dischg dischg-disb dischg-supply supply
+  let pairs = vecmax(abs($pair))
+  if pairs > vmax_stack_v
+    let vmax_stack_v = pairs
+  end
 end
 
 if abs(v(vout)[0] - 4.16) > 0.01
@@ -114,6 +85,7 @@ print vout_final_v
 print vmax_stack_v
 print vmax_upper_v
 print idiv_ua
+print idiv_held_ua
 print t_discharge_us
 rusage
 .endc
