@@ -35,17 +35,17 @@ XDIVI top t3i t2i fbi 0 cp_divider
 
 .control
 set num_threads=1
-save vout t3 t2 fb dischg vdd xdis.soft xdis.disb xdis.n1 xdis.n2 xdis.n3 xdis.n4 vtop#branch vdivtop#branch vdivgnd#branch
+save vout t3 t2 fb dischg vdd xdis.soft xdis.disb xdis.n1 xdis.n2 xdis.n3 xdis.n4 xdis.g1 xdis.g2 xdis.g3 vtop#branch vdivtop#branch vdivgnd#branch
 tran 5n 20.5u
 
 let itop = -vtop#branch*1e6
 meas tran idiv_ua avg itop from=10u to=20u
 
-* divider on the stack with DIS held, the current that leaves it to ground and back into VOUT
-let iheld = vdivgnd#branch*1e6
-let ireturn = -vdivtop#branch*1e6
-let iheld = iheld + ireturn*(ireturn gt 0)
-meas tran idiv_held_ua avg iheld from=19.5u to=20.5u
+* divider on the stack with DIS held, half the sum of the currents at its ends and taps
+* the taps carry the difference of the currents at the two ends
+meas tran itop_held avg vdivtop#branch from=19.5u to=20.5u
+meas tran ignd_held avg vdivgnd#branch from=19.5u to=20.5u
+let idiv_held_ua = (abs(itop_held) + abs(ignd_held) + abs(ignd_held - itop_held))*0.5e6
 meas tran vout_final_v find v(vout) at=20.5u
 let vhalf = 0.5*vecmax(v(dischg))
 meas tran t_discharge trig v(dischg) val=$&vhalf rise=1 targ v(vout) val=0.2 fall=1
@@ -58,18 +58,33 @@ let n3 = v(xdis.n3)
 let n4 = v(xdis.n4)
 let soft = v(xdis.soft)
 let disb = v(xdis.disb)
+let g1 = v(xdis.g1)
+let g2 = v(xdis.g2)
+let g3 = v(xdis.g3)
 let supply = v(vdd)
 let vmax_upper_v = 0
-foreach pair vout-n4 vout-t3 t3-n4 n4-n3 t3-n3 n3-n2 t2-n3 t2-n2 n2-n1 fb-n2 fb-n1
+foreach pair vout-n4 vout-g3 g3-n4 n4-n3 g3-n3 n3-n2 g2-n3 g2-n2 n2-n1 g1-n2 g1-n1
   let pairs = vecmax(abs($pair))
   if pairs > vmax_upper_v
     let vmax_upper_v = pairs
   end
 end
 
-* then the bottom device, the pull-up, the soft-start and the inverter
+* gate selectors and the G1 pull-up, bulk on the gate node each drives
+let vmax_select_v = 0
+foreach pair g3-g2 g3-t3 t3-g2 g2-g1 g2-t2 t2-g1 g1-supply g1-fb fb-supply g1-disb disb-supply
+  let pairs = vecmax(abs($pair))
+  if pairs > vmax_select_v
+    let vmax_select_v = pairs
+  end
+end
+
+* then the bottom device, the soft-start and the inverter
 let vmax_stack_v = vmax_upper_v
-foreach pair n1 soft n1-soft fb-disb fb-supply disb-supply soft-disb soft-supply disb dischg dischg-disb dischg-supply supply
+if vmax_select_v > vmax_stack_v
+  let vmax_stack_v = vmax_select_v
+end
+foreach pair n1 soft n1-soft soft-disb soft-supply disb-supply disb dischg dischg-disb dischg-supply supply
   let pairs = vecmax(abs($pair))
   if pairs > vmax_stack_v
     let vmax_stack_v = pairs
@@ -84,6 +99,7 @@ end
 print vout_final_v
 print vmax_stack_v
 print vmax_upper_v
+print vmax_select_v
 print idiv_ua
 print idiv_held_ua
 print t_discharge_us

@@ -34,7 +34,7 @@ XFIRE fire_b fire vdd 0 sg13g2_inv_1
 .control
 set num_threads=1
 save vout fb t2 t3 fire strobe dischg idle nbias
-tran 5n 26.3u
+tran 2n 26.3u
 
 let vhalf = 0.5*vecmax(v(dischg))
 meas tran t_release when v(dischg)=$&vhalf fall=1
