@@ -53,6 +53,7 @@ save v(vout) v(vdd) v(en) v(dis) v(fire) v(idle) v(enable) v(discharge) v(ready)
 + v(xdut.fb) v(xdut.t2) v(xdut.t3) v(xdut.dischg)
 + v(xdut.xdischarge.n1) v(xdut.xdischarge.n2) v(xdut.xdischarge.n3) v(xdut.xdischarge.n4)
 + v(xdut.xdischarge.disb) v(xdut.xdischarge.soft)
++ v(xdut.xdischarge.g1) v(xdut.xdischarge.g2) v(xdut.xdischarge.g3)
 + v(xdut.xpump.da) v(xdut.xpump.db)
 * the run ends once READY has risen and VOUT has reached 3.84 V after the re-enable, or 12 us after
 * EN at the latest, with the figures that need them missing

@@ -62,6 +62,7 @@ save v(vout) v(vdd) v(en) v(dis) v(fire) v(idle) v(enable) v(discharge) v(ready)
 + v(xdut.fb) v(xdut.t2) v(xdut.t3) v(xdut.dischg)
 + v(xdut.xdischarge.n1) v(xdut.xdischarge.n2) v(xdut.xdischarge.n3) v(xdut.xdischarge.n4)
 + v(xdut.xdischarge.disb) v(xdut.xdischarge.soft)
++ v(xdut.xdischarge.g1) v(xdut.xdischarge.g2) v(xdut.xdischarge.g3)
 + v(xdut.xpump.da) v(xdut.xpump.db)
 tran 0.25n 19u
 write stress.raw
