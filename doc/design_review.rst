@@ -150,12 +150,12 @@ Each entry is a case that was worked through the plan against the requirements b
    * - R20
      - Re-enable after a discharge. While DISCHG was high, MPU held FB at VDD, and when DIS fell the divider's compensation capacitors left FB 1.19 V (tt), 1.07 V (slow) and 1.30 V (fast) above VOUT/4, decaying through about 1.75 MOhm per section. The comparator's trip after a re-enable then sat far below target (3.06 V 4 us after release at tt, 3.82 V only after 12 us at slow), so FIRE went high and low with VOUT near 1.5 to 3 V, READY rose far below target, and VOUT reached 3.84 V 7.8 us after EN at tt and 11.3 to 12.5 us at slow. With DIS held the pull-up drew 0.90 to 1.52 uA through the divider, over its 1 uA. The re-enable bench stopped 3 us after EN and the sequencer bench's pump model set FIRE from VOUT alone, so neither saw it.
      - serious
-     - FIX_R20
-     - TEST_R20
+     - MPU is gone. The stack's upper gates are driven by maximum selectors, two small PMOS in one NWell each: MN2 takes the higher of FB and VDD, MN3 the higher of T2 and that gate, MN4 and MNB the higher of T3 and MN3's gate, and a PMOS on DISB holds MN2's gate at VDD through a discharge. The stack keeps its drive down to 0 V and no device drives a tap, so the taps hold their ratio through and after a discharge (design note: Divider memory after a discharge). The sequencer bench's pump model carries the divider's memory as two plusargs, and the re-enable bench runs on to READY.
+     - release bench at tt, slow and fast (release_fb_error, release_trip), discharge bench with DIS held (divider_current_discharge), re-enable bench through READY at every corner (reenable_ready, reenable_rise), sequencer bench re-enable case with the old divider's memory failing in tests/test_sequencer_bench.py
    * - R21
      - Sign-off time. `.ci/run` took 8061 s on 8 cores for commit 2afe8c3 and 5938 s for 373c2c6, against 7200 s for a submission to land and the 30 minute aim. Whole-circuit runs cost 85 to 135 s of CPU per simulated microsecond, and the sign-off simulated about 300 us of whole circuit, including the whole pump again in the model's pump fit and a discharge stretch in both the stress and the re-enable bench.
      - serious
-     - FIX_R21
+     - Three structural levers, each measured. The model's pump fit runs on the extracted core and its drivers fed with the generator's phase timing, without the phase generator. The stress bench ends once the stack has turned on from regulation, the re-enable bench carries the discharge and ends when READY and 3.84 V are both reached, and the rise bench's end window follows the 12 us limit. The phase generator's clock input is gated through idle, so its delay line no longer runs on every CLK edge of a discharge interval. The longest benches start first. No row, bench, corner or fault was dropped.
      - wall time and total CPU of `.ci/run` on a clean clone, recorded in the README with the CPU per bench; open as ci_time in the pending list (design note: Whole-circuit CPU time)
    * - R22
      - The technique has no figure at the drawn core, where the pumped nodes float through the main edge, and the pending edge item chases the timing bench's 2 to 4 ns at the core.
