@@ -295,6 +295,11 @@ xdivider vout t3 t2 fb 0 cp_divider
 * the rail's idle level through the operating point only, as in the rise bench
 .ic v(xdut.xpump.vrail)=1.0
 
+* generator logic idle: at fast and 1.08 V the operating point otherwise settles with RUN2 and GA
+* high and EN low, so the first slot fires at time zero and ends the run before EN
+.ic v(xdut.xpump.xphasegen.run)=0 v(xdut.xpump.xphasegen.run2)=0
+.ic v(xdut.xpump.xphasegen.ga)=0 v(xdut.xpump.xphasegen.gb)=0
+
 .control
 set num_threads=1
 save v(en) v(vout) v(xdut.xpump.da) {" ".join(f"v(xdut.xpump.xcore.s{k})" for k in range(1, lunboost.STAGES))}

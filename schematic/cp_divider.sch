@@ -40,7 +40,7 @@ T {1.47 pF = C2 + 2 x 143 fF on T2} 500 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 480 -200 0 0 {name=C2 model=cap_cmim w=28.17e-6 l=28.17e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 -230 0 0 {name=l13 lab=T2}
 C {lab_pin.sym} 480 -170 0 0 {name=l14 lab=FB}
-T {1.19 pF = C1 + 187 fF on FB (comparator input, stack gate, pull-up)} 500 -210 0 0 0.2 0.2 {}
+T {1.19 pF = C1 + 187 fF on FB (comparator input, stack gate selector)} 500 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 480 -50 0 0 {name=C1 model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 -80 0 0 {name=l15 lab=FB}
 C {lab_pin.sym} 480 -20 0 0 {name=l16 lab=VSS}

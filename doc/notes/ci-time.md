@@ -24,7 +24,38 @@ About 9.4 ms go into each time point, and nine tenths of it into evaluating the 
 | 2 | KLU in place of the sparse solver, same first microsecond | 92.4 s against 100.0 s, because the matrix work is a tenth of the time |
 | 3 | maximum step 0.5 ns and 1 ns, same first microsecond | 9307 and 8742 points, 91.0 and 89.4 s, because the truncation error sets most steps |
 
-None of the solver-side changes comes near a factor of three, and the largest of them stopped a run. The remaining way is fewer device evaluations per slot, which means a phase generator with fewer transistors or a behavioural stand-in, and neither is a transistor-level sign-off of this circuit. The aim is therefore out of reach for this circuit, and the runs keep the project options with the 0.25 ns step.
+None of the solver-side changes comes near a factor of three, and the largest of them stopped a run, so the runs keep the project options with the 0.25 ns step. The levers that remain are structural: fewer devices evaluated, and fewer microseconds of whole circuit simulated.
+
+## Structural levers
+
+A whole-circuit run through a discharge interval at tt took about 7000 time points per microsecond with the pump idle, against 4000 for the 0.25 ns step alone, and the model's pump fit simulated the whole pump with its phase generator at four output voltages. Three levers were taken, each measured before it was kept.
+
+| attempt | change | measured |
+|---|---|---|
+| 1 | model's pump fit from a block bench of the extracted core, its drivers, rail and bias, with the generator's phase timing from sources (Lunboost behavioural model document) | four pump points 56 to 65 s of CPU against 220 to 336 s, model figures within 1.1 % of the whole-pump fit |
+| 2 | spans set by what each figure needs: the stress bench ends 1.7 us after DIS, once the stack has turned on from regulation; the re-enable bench carries the discharge and ends when READY has risen and VOUT has reached 3.84 V; the rise bench's end window is 12 to 12.5 us | stress 19 us instead of 22.3 us; the re-enable bench now also holds the rise to READY (25.5 us at tt) |
+| 3 | the phase generator's clock input held through idle (design note: Phase generator: switching in idle) | 2 us of idle whole circuit at tt: 4391 against 6962 time points per microsecond, 64 s against 194 s |
+
+signoff starts its runs in the order of the rows, locked rows first, so the re-enable rows lead the project rows. In the run below the three re-enable runs still started about 45 minutes into the spec group, behind every bench of a locked row.
+
+## Result
+
+A clean clone of commit 6755860, `.ci/run` with an empty HOME on 8 cores, took 4175 s of wall time, of which 3803 s were the spec group of signoff/lunboost.toml. It ended in SIGNOFF FAIL only because the model bench stopped at fast and 1.08 V (the enable deck's operating point, design note: Model bench: enable deck at fast and 1.08 V), which was mended after that run. The CPU below is ngspice's total analysis time of each run in that sign-off, and for the model bench the sum that it prints.
+
+| bench | runs | CPU per run (s) | sum (s) |
+|---|---|---|---|
+| rise | 3 | 1631 to 1686 | 4968 |
+| stress | 3 | 1757 to 1833 | 5387 |
+| reenable | 3 | 1308 to 1370 | 3990 |
+| model | 5 (fast at 1.08 V stopped) | 247 to 1015 | 3053 |
+| regulation | 4 | 557 to 577 | 2274 |
+| unloaded | 3 | 665 to 712 | 2055 |
+| mismatch | 30 | 24 to 27 | 759 |
+| timing | 3 | 173 to 179 | 529 |
+| rail, release, discharge, startup | 12 | 1 to 67 | 320 |
+| faults (aux_pullup_short, divider_unit_short) | 5 | 153 to 253 | 959 |
+
+The simulations of the sign-off took 24,300 s of CPU, against about 29,400 s for commit 373c2c6, and the longest run 1833 s, against about 2700 s. The aim of 15,000 s and 30 minutes is not met. The whole-circuit runs still cost 65 to 135 s of CPU per simulated microsecond while the pump is active, and the rise, stress, re-enable, regulation and unloaded benches simulate about 200 us of it. The next lever is the count of devices evaluated in active slots: the phase generator holds 292 of about 525 MOS, and its settling count after IDLE falls is a wait that the sequencer's counter could hold.
 
 ## Time-out of the long runs
 

@@ -60,7 +60,7 @@ The mismatch bench at tt (30 samples, 1.08 V, commit cf03509) gave an offset sig
 
 ## Whole circuit
 
-The whole-circuit benches were not changed. The stress and re-enable decks save the stack's inner nodes by name, so their stress script will stop on the missing G1, G2 and G3 waveforms until these are added to their save lists (v(xdut.xdischarge.g1), v(xdut.xdischarge.g2), v(xdut.xdischarge.g3)).
+The stress and re-enable decks save the stack's inner nodes by name, so G1, G2 and G3 were added to their save lists with this change.
 
 A copy of the re-enable deck with those nodes added to its save list was run on commit cf03509 at 1.32 V, taking 2249 s (tt), 2058 s (slow) and 2081 s (fast) of CPU. The largest pair is in the stack at every corner, the gate of MN1 against ground as SOFT overshoots VDD when DISB rises at the release: 1.406 V at tt, 1.409 V at slow and 1.402 V at fast, against 1.400, 1.406 and 1.394 V for the old stack (Lunboost, section Results). The soft-start devices are unchanged, and the few millivolts follow the lighter gate load on DISB. FIRE was high from EN to the end of the deck 3 us later, with VOUT at 3.22 V (tt), 3.20 V (slow) and 3.06 V (fast), and FB stayed within 11 mV of VOUT/4 through that rise. The stress deck and the rise of a re-enable through READY were not run.
 
