@@ -32,7 +32,7 @@ EN and DIS are sampled at slot boundaries. EN low or DIS high stops new slots, t
 
 ### Discharge
 
-The discharge stack (cp_discharge) pulls VOUT to ground through five NMOS in series. The bottom device is driven from DISCHG through a slow inverter that ramps its gate over about 40 ns, and it limits the stack current to tens of microamperes. The phase generator raises DISCHG only once IDLE is high. The four devices above sit in isolated PWells with their bulk on their source, and their gates take FB, T2, T3 and VOUT, so each holds about a quarter of VOUT. While DIS is high FB is pulled to VDD, and a bypass NMOS gated by T3 carries the current once VOUT is below VDD. The core's inner nodes follow VOUT down through their well and drain junctions.
+The discharge stack (cp_discharge) pulls VOUT to ground through five NMOS in series. The bottom device is driven from DISCHG through a slow inverter that ramps its gate over about 40 ns, and it limits the stack current to tens of microamperes. The phase generator raises DISCHG only once IDLE is high. The four devices above sit in isolated PWells with their bulk on their source, and their gates take FB, T2, T3 and VOUT, so each holds about a quarter of VOUT. Their gates are not the taps themselves but the output of small PMOS maximum selectors: the FB device takes the higher of FB and VDD, the next the higher of T2 and that gate, and the two on T3 the higher of T3 and the gate below. In regulation each gate then equals its tap, and through a discharge every gate stays at VDD or above down to 0 V, while no device drives a tap, so the divider keeps its ratio of VOUT through and after a discharge. A bypass NMOS on the T3 gate carries the current once VOUT is below VDD. The core's inner nodes follow VOUT down through their well and drain junctions.
 
 ### Sequencer
 
@@ -81,13 +81,13 @@ The sequencer adds the system-side pins RST_N (reset, active low), ENABLE and DI
 
 ### Clock and reference
 
-Each CLK edge opens a slot, so both half periods must be 50 ns. The sequence of delays that follows an edge takes 16 to 26 ns over the corners and crossings (timing bench with an ideal rail, design note: Phase generator: turn-off interval across corners), and only a 50% duty cycle has been run. The benches drive CLK from a 0 to VDD pulse through 50 Ohm with 1 ns edges. CLK enters one sg13g2_inv_1 and carries about 5 fF of wire inside the generator.
+Each CLK edge opens a slot, so both half periods must be 50 ns. CLK must also run through a discharge: DIS reaches the stack only once the open slot has closed and IDLE has risen at a slot boundary, and the sequencer counts the discharge interval in CLK periods. The sequence of delays that follows an edge takes 16 to 26 ns over the corners and crossings (timing bench with an ideal rail, design note: Phase generator: turn-off interval across corners), and only a 50% duty cycle has been run. The benches drive CLK from a 0 to VDD pulse through 50 Ohm with 1 ns edges. CLK enters one sg13g2_inv_1 and carries about 5 fF of wire inside the generator.
 
 VOUT is regulated to 4 VREF, so any error of VREF appears four times at the output (10 mV of VREF moves VOUT by 40 mV). VREF also sets VRAIL and the delay current, so the pumping swing and the turn-off interval follow it. It drives only gates: the comparator's input device (8u/2u in 2 fingers), the rail amplifier's input (4u/0.13u) and the delay-bias amplifier's input (1u/0.13u), with about 35 fF of wire. It draws no DC current beyond gate leakage. The benches feed it through 10 kOhm, and a source of higher impedance has not been run.
 
 EN and DIS are driven by a kit inverter in every bench, and each is sampled at a slot boundary.
 
-Each fired slot draws about 13 pC from VRAIL, with peaks of about 14 mA in the main driver. The rail's 16000 um2 reservoir supplies the edge, and the supply sees the charge as the rail refills it within the slot. The benches feed VDD through 1 Ohm.
+Early in the rise each fired slot draws about 13 pC from VRAIL, with peaks of about 14 mA in the main driver. In regulation a fired slot moves about 1.1 pC through each of the five stages (the per-stage excess times the pumping capacitor) plus the charge of the plate parasitics, an estimate from the architecture's figures that no bench prints. The rail's 16000 um2 reservoir supplies the edge, and the supply sees the charge as the rail refills it within the slot. The benches feed VDD through 1 Ohm.
 
 ## Electrical characteristics
 
@@ -95,55 +95,56 @@ The figures below come from the runs in this table.
 
 | run | what was run | netlists |
 |---|---|---|
-| G | the sign-off run of commit 9b2ff0b (`.ci/run` on a clean clone) | extracted core, other blocks schematic with estimated wire loads, sequencer co-simulated in the rise and stress benches |
-| B | `signoff run signoff/cp_core.toml -j 2` of commit a3c27d3, and the same check in run G | extracted core alone, phases from ramps through the drivers' output resistance |
-| E | `signoff sim signoff/lunboost.toml stress --corner tt -j 1 --schematic` of commit 3c4ca17 | schematics, for the capacitor voltages below |
-| S | the sign-off run of commit 2afe8c3 (`.ci/run` on a clean clone), SIGNOFF PASS, with the re-enable bench and all four planted faults caught | as run G |
-| M | `signoff sim signoff/lunboost.toml model --corner tt,slow,fast -j 3` of commit 85b5e6c | the Python model, fitted from block benches of extracted core and schematics, and the transistor rise of the same netlists |
+| H | the sign-off run of commit 6755860 (`.ci/run` on a clean clone), SIGNOFF PASS for signoff/cp_core.toml and SIGNOFF FAIL for signoff/lunboost.toml on the model bench at fast and 1.08 V only | extracted core, other blocks schematic with estimated wire loads, sequencer co-simulated in the rise, stress and re-enable benches |
+| K | `signoff sim signoff/lunboost.toml model --corner slow,fast --at vdd=1.08 -j 2` of commit 12546be, after the model's enable deck was mended | as run H |
 
-Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), at the supply that a row names where it sets its own. Rows of run M marked model come from the Python model (1).
+Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), at the supply that a row names where it sets its own. Rows marked model come from the Python model (1).
 
 | row | figure | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|---|
-| function_tt, function | output at the end of the rise bench | 3.84 to 4.16 V | 4.012 V | 4.001 V | 4.010 V | G |
-| rise_time | enable until VOUT first reaches 3.84 V | at most 12 us | 4.77 us | 5.42 us | 4.56 us | G |
-| vout_avg | average output in regulation | 3.84 to 4.16 V | 4.013 V | 4.012 V | 4.011 V | G |
-| ripple | output ripple in regulation, peak to peak | at most 150 mV | 58.0 mV | 56.0 mV | 55.7 mV | G |
-| supply_current | supply current in regulation, 1.2 V, without the sequencer | at most 200 uA | 115.6 uA | | | G |
-| unloaded | unloaded, unregulated output at 1.08 V | at least 4.5 V | 5.61 V | 5.62 V | 5.53 V | G |
-| core_unloaded | same, core alone (signoff/cp_core.toml) | at least 4.5 V | 5.672 V | 5.733 V | 5.578 V | B |
-| unloaded_delivery | rise of the unloaded output above its 4.0 V preset, 1.08 V | at least 0.5 V | 1.61 V | 1.62 V | 1.53 V | G |
-| stress | largest MOS terminal pair in the core and the discharge stack, 1.32 V | at most 1.45 V | 1.389 V | 1.373 V | 1.357 V | G |
-| sigma | output sigma under mismatch, no trim, 30 samples, 1.08 V | at most 40 mV | 10.3 mV | | | G |
-| low_supply (stretch) | average output at a 1.0 V supply | 3.84 to 4.16 V | | 4.013 V | | G |
-| divider_current | divider current in regulation | at most 1 uA | 0.571 uA | 0.417 uA | 0.877 uA | G |
-| discharge_floor | VOUT 20 us after DISCHG, 45 pF from 4.16 V, no load | at most 0.2 V | 6.7 mV | 49.6 mV | 9.4 mV | G |
-| bias_startup | bias current from all-zero nodes against its preset | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | G |
-| rail_stability | rail loop phase margin, lower of light and full load | at least 45 deg | 56.3 deg | 71.2 deg | 54.5 deg | G |
-| turnoff_min, turnoff_max | turn-off interval at the driver outputs | 1.5 to 6 ns | 3.49 to 3.71 ns | 4.26 to 4.49 ns | 2.99 to 3.27 ns | G |
-| aux_overlap | auxiliary fall after the main mid-point | at least 0 ns | 1.59 ns | 2.19 ns | 1.13 ns | G |
-| edge_min, edge_max | main and auxiliary edges, 10 to 90% | 2 to 4 ns | 2.65 to 3.17 ns | 3.22 to 3.84 ns | 2.06 to 2.61 ns | G |
-| branch_exclusive_rise, _unloaded, _stress | both main phases high | 0 ns | 0 | 0 | 0 | G |
-| stress_reenable | largest MOS terminal pair through a discharge from 4.0 V and the re-enable after its interval, 1.32 V | at most 1.45 V | 1.400 V | 1.406 V | 1.394 V | S |
-| reenable_floor | VOUT when EN rises after the discharge interval, 1.32 V | at most 0.2 V | 4.6 mV | 3.3 mV | 10.1 mV | S |
-| reenable_interval | DIS to EN with the enable request held, 1.32 V | at least 20 us | 20.4 us | 20.4 us | 20.4 us | S |
-| branch_exclusive_reenable | both main phases high through the discharge and re-enable | 0 ns | 0 | 0 | 0 | S |
-| model_rise | rise time to 3.84 V, model against the transistors of the same run | at most 15% | 3.44% | 3.92% | 1.83% | M |
-| | rise time to 3.84 V, model | | 4.604 us | 5.208 us | 4.480 us | M |
-| | rise time to 3.84 V, transistors in the model bench | | 4.767 us | 5.421 us | 4.564 us | M |
-| model_vout_avg | average regulated output at 1.08 V, model | 3.84 to 4.16 V | 4.017 V | 4.019 V | 4.013 V | M |
-| | ripple at 1.08 V, model | | 63.5 mV | 60.8 mV | 47.9 mV | M |
-| model_yield (stretch) | model yield of 1000 samples at 1.08 V | at least 99.5% | 100% | 100% | 100% | M |
-| sequencer_bench | bench and reset-test failures, RTL and netlist | 0 | 0 | | | G |
-| sequencer_setup | worst setup slack, slow and fast libraries, 5% derate | at least 0 ns | 59.16 ns | | | G |
-| sequencer_hold | worst hold slack, slow and fast libraries | at least 0 ns | 0.105 ns | | | G |
-| sequencer_route | routing DRC and antenna violations | 0 | 0 | | | G |
-| sequencer_supply | supply current in regulation, typical library, 1.2 V | at most 5 uA | 2.26 uA | | | flow bench, commit 316fb2a |
+| function_tt, function | output at the end of the rise bench | 3.84 to 4.16 V | 4.013 V | 4.004 V | 4.011 V | H |
+| rise_time | enable until VOUT first reaches 3.84 V | at most 12 us | 4.77 us | 5.38 us | 4.56 us | H |
+| vout_avg | average output in regulation | 3.84 to 4.16 V | 4.013 V | 4.011 V | 4.011 V | H |
+| ripple | output ripple in regulation, peak to peak | at most 150 mV | 57.9 mV | 55.8 mV | 56.2 mV | H |
+| supply_current | supply current in regulation, 1.2 V, without the sequencer | at most 200 uA | 114.1 uA | | | H |
+| unloaded | unloaded, unregulated output at 1.08 V | at least 4.5 V | 5.61 V | 5.64 V | 5.54 V | H |
+| core_unloaded | same, core alone (signoff/cp_core.toml) | at least 4.5 V | 5.672 V | 5.733 V | 5.578 V | H |
+| unloaded_delivery | rise of the unloaded output above its 4.0 V preset, 1.08 V | at least 0.5 V | 1.61 V | 1.64 V | 1.54 V | H |
+| stress | largest MOS terminal pair in the core and the discharge stack, 1.32 V | at most 1.45 V | 1.392 V | 1.370 V | 1.390 V | H |
+| sigma | output sigma under mismatch, no trim, 30 samples, 1.08 V | at most 40 mV | 7.74 mV | | | H |
+| low_supply (stretch) | average output at a 1.0 V supply | 3.84 to 4.16 V | | 4.013 V | | H |
+| divider_current | divider current in regulation | at most 1 uA | 0.571 uA | 0.417 uA | 0.877 uA | H |
+| divider_current_discharge | divider current with DIS held after a discharge | at most 1 uA | below 1 nA | below 1 nA | below 1 nA | H |
+| discharge_floor | VOUT 20 us after DISCHG, 45 pF from 4.16 V, no load | at most 0.2 V | 32 uV | 3 uV | 0.34 mV | H |
+| release_fb_error | FB less VOUT/4 at the first strobe after DIS falls | -10 to 10 mV | -0.86 mV | -0.43 mV | -0.76 mV | H |
+| release_trip | VOUT at which FIRE first falls after DIS falls, 0.8 V/us ramp | 3.84 to 4.16 V | 3.997 V | 3.968 V | 4.063 V | H |
+| bias_startup | bias current from all-zero nodes against its preset | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | H |
+| rail_stability | rail loop phase margin, lower of light and full load | at least 45 deg | 56.3 deg | 71.2 deg | 54.5 deg | H |
+| turnoff_min, turnoff_max | turn-off interval at the driver outputs | 1.5 to 6 ns | 3.49 to 3.71 ns | 4.27 to 4.49 ns | 2.99 to 3.27 ns | H |
+| aux_overlap | auxiliary fall after the main mid-point | at least 0 ns | 1.59 ns | 2.19 ns | 1.13 ns | H |
+| edge_min, edge_max | main and auxiliary edges at the driver outputs into the lumped load, 10 to 90% | 2 to 4 ns | 2.65 to 3.17 ns | 3.22 to 3.84 ns | 2.06 to 2.61 ns | H |
+| branch_exclusive_rise, _unloaded, _stress, _reenable | both main phases high | 0 ns | 0 | 0 | 0 | H |
+| stress_reenable | largest MOS terminal pair through a discharge from 4.0 V, the re-enable and the rise to READY, 1.32 V | at most 1.45 V | 1.406 V | 1.408 V | 1.401 V | H |
+| reenable_ready | VOUT when READY rises after the re-enable, 1.32 V | at least 3.84 V | 3.993 V | 3.990 V | 4.043 V | H |
+| reenable_rise | EN after the discharge interval until VOUT reaches 3.84 V, 1.32 V | at most 12 us | 4.02 us | 4.12 us | 4.36 us | H |
+| reenable_floor | VOUT when EN rises after the discharge interval, 1.32 V | at most 0.2 V | 1.0 mV | 0.2 mV | 4.4 mV | H |
+| reenable_interval | DIS to EN with the enable request held, 1.32 V | at least 20 us | 20.4 us | 20.4 us | 20.4 us | H |
+| model_rise | rise time to 3.84 V, model against the transistors of the same run | at most 15% | 3.70% | 3.66% | 1.96% | H |
+| | rise time to 3.84 V, model | | 4.591 us | 5.182 us | 4.474 us | H |
+| | rise time to 3.84 V, transistors in the model bench | | 4.767 us | 5.380 us | 4.563 us | H |
+| model_vout_avg | average regulated output at 1.08 V, model | 3.84 to 4.16 V | 4.018 V | 4.018 V | 4.015 V | H (tt), K |
+| | ripple at 1.08 V, model | | 62.5 mV | 61.9 mV | 58.8 mV | H (tt), K |
+| model_yield (stretch) | model yield of 1000 samples at 1.08 V | at least 99.5% | 100% | 100% | 100% | H (tt), K |
+| sequencer_bench | bench and reset-test failures, RTL and netlist | 0 | 0 | | | H |
+| sequencer_setup | worst setup slack, slow and fast libraries, 5% derate | at least 0 ns | 59.13 ns | | | H |
+| sequencer_hold | worst hold slack, slow and fast libraries | at least 0 ns | 0.109 ns | | | H |
+| sequencer_route | routing DRC and antenna violations | 0 | 0 | | | H |
+| sequencer_supply | supply current in regulation, typical library, 1.2 V | at most 5 uA | 2.26 uA | | | H |
 
 Notes to the table:
-1. The model (Lunboost behavioural model document) takes every parameter from block benches of the same run and corner: the pump held at 2 to 5 V through the phase generator, rail and drivers, the idle pump at enable, the divider, the comparator, 16 mismatch samples, and a .noise estimate of the comparator noise. Its ripple at the corners' own supplies (66.5, 60.8 and 64.6 mV) is 9 to 16% above the transistor ripple of run G.
+1. The model (Lunboost behavioural model document) takes every parameter from block benches of the same run and corner: the extracted core held at 2 to 5 V, driven by its drivers and rail from sources with the phase generator's timing, the idle pump at enable, the divider, the comparator, 16 mismatch samples, and a .noise estimate of the comparator noise. Its ripple at the corners' own supplies (66.5, 60.8 and 64.6 mV) is 9 to 16% above the transistor ripple of run G.
 
-Run S gave every figure of run G to the printed digits, except the end of the rise at slow and fast (3.999 and 4.011 V) and the sequencer's slack (59.13 and 0.109 ns). In the re-enable bench the largest pair is the discharge stack at every corner. In run G the well junctions of the core reached 0.90 to 1.02 V of forward bias during power-up and the rise (stress bench, vfwd_v). The largest pair is a stage-5 NMOS at tt, a main NMOS at slow and the discharge stack at fast. The 30 mismatch samples gave a comparator offset sigma of 1.95 mV and a divider ratio sigma of 0.16%. The sequencer adds 2.26 uA at 1.2 V in regulation (flow bench, commit 316fb2a, simulated activity of the routed netlist), which no ngspice run includes, so the supply current of the whole IP is about 118 uA. At slow and a 1.0 V supply, run G gave 4.013 V.
+In run H the well junctions of the core reached 0.90 to 1.02 V of forward bias during power-up and the rise (stress bench, vfwd_v). In the stress bench the largest pair is a stage-4 PMOS at tt, a stage-5 NMOS at slow and the discharge stack at fast, and in the re-enable bench the discharge stack at every corner (the gate of its bottom device as SOFT rises at the release). The mismatch bench gave an output sigma of 7.74 mV in run H, against 10.3 mV before the discharge stack changed, because the comparator draws its random offset after the stack's devices in the deck (design note: Divider memory after a discharge). The sequencer adds 2.26 uA at 1.2 V in regulation (flow bench, simulated activity of the routed netlist), which no ngspice run includes, so the supply current of the whole IP is about 116 uA.
 
 ![Output in regulation at tt](img/regulation.png)
 
@@ -151,7 +152,7 @@ Run S gave every figure of run G to the printed digits, except the end of the ri
 
 ![Rise from enable at the three corners](img/rise.png)
 
-Each image is written by doc/plots.py (`make plots`), and each caption names its run. The rise plot comes from `make plots-rise` on commit db3866a (rise bench at tt, slow and fast, drawn core extracted), which gave 4.77, 5.42 and 4.56 us to 3.84 V and 4.012, 4.001 and 4.010 V at the end, the figures of run G.
+Each image is written by doc/plots.py and its caption names its run. All three come from run H through `make plots-signoff`, which draws them from the folder of that one sign-off run. Their captions report that the run exited with a failed item, which was the model bench at fast and 1.08 V and touches none of the plotted benches.
 
 ## Capacitor voltages
 
@@ -166,7 +167,7 @@ Every capacitor of the IP is a cap_cmim, except two MOS capacitors that stay wit
 
 The top plate of a pumping capacitor in stage k moves between S_(k-1) and S_(k-1) + a while its bottom plate moves between ground and VRAIL, so the voltage across it stays near its stage input and never exceeds the top plate's own potential. The highest top plate is a pumped node of stage 5 while it gives charge into VOUT, which is VOUT plus the per-stage excess in regulation and about VDD + 5a (6.2 to 6.3 V) with no load at 1.32 V. An auxiliary node sits at its stage output between slots, and its phase line sits between ground and the rail, so a Cs of stage 5 holds at most VOUT. Each divider section holds a quarter of VOUT, and while DIS is high the bottom section holds VDD and the others a third of VOUT - VDD each.
 
-In run E the stress bench's waveforms at tt and 1.32 V, with VOUT peaking at 4.04 V, gave at most 3.47 V across a pumping capacitor and at most 4.16 V on the top plate of a Cs, both in stage 5 (`python3 doc/plots.py plates --corners tt`). The auxiliary phases are not saved by that bench, so the Cs figure is taken to ground. The largest voltage across any cap_cmim is therefore at most 6.3 V, less than half of the 15 V breakdown.
+In run H the stress bench's waveforms at 1.32 V, with VOUT peaking at 4.04 V at tt, gave at most 3.46, 3.41 and 3.47 V across a pumping capacitor and at most 4.15, 4.11 and 4.17 V on the top plate of a Cs at tt, slow and fast, all in stage 5 (`make plots-signoff`). The auxiliary phases are not saved by that bench, so the Cs figure is taken to ground. The largest voltage across any cap_cmim is therefore at most 6.3 V, less than half of the 15 V breakdown.
 
 ## Porting from the published design
 
@@ -192,7 +193,7 @@ With the drivers on VDD, a receiving node at 1.32 V sits the per-stage excess be
 
 ### Stage count
 
-With a 0.98 V swing, four stages give an ideal open-circuit output of only 5.0 V at 1.08 V, and the specification's estimate for four stages of 2 pF at 1.08 V and slow is a loaded output near 3.9 V, with no headroom for regulation. Five stages raise the ideal output to 5.98 V at 1.08 V. The unloaded output at 1.08 V is 5.53 to 5.62 V with the extracted core in the whole pump (run G) and 5.578 to 5.733 V for the extracted core alone (run B).
+With a 0.98 V swing, four stages give an ideal open-circuit output of only 5.0 V at 1.08 V, and the specification's estimate for four stages of 2 pF at 1.08 V and slow is a loaded output near 3.9 V, with no headroom for regulation. Five stages raise the ideal output to 5.98 V at 1.08 V. The unloaded output at 1.08 V is 5.54 to 5.64 V with the extracted core in the whole pump and 5.578 to 5.733 V for the extracted core alone (run H).
 
 ### Pumping capacitors and bottom-plate parasitics
 
@@ -206,7 +207,7 @@ The auxiliary node carries the gate of the main PMOS (12u/0.13u) in inversion, t
 
 ### Restore PMOS (review entry C2)
 
-After the auxiliary return, an auxiliary node can stay below its stage output, because the falling giving node pulls the main PMOS gate down through its channel. The main PMOS then holds the pumped node at the stage output, the published restore PMOS (which waits for the pumped node to fall) never acts, and each kick adds 0.8 V. The stress bench at tt and 1.32 V showed 3.20 V. A second 0.5u/0.13u PMOS on each auxiliary node (MCXA_k, MCXB_k), from the stage output with its gate on the other branch's auxiliary node, returns the node in every slot of the other branch whatever the pumped node does. The same bench then gave 1.400 V with the fix in four stages (design note: Pump core: auxiliary node left below its stage output), and run G 1.389 V with it in all five on the extracted core.
+After the auxiliary return, an auxiliary node can stay below its stage output, because the falling giving node pulls the main PMOS gate down through its channel. The main PMOS then holds the pumped node at the stage output, the published restore PMOS (which waits for the pumped node to fall) never acts, and each kick adds 0.8 V. The stress bench at tt and 1.32 V showed 3.20 V. A second 0.5u/0.13u PMOS on each auxiliary node (MCXA_k, MCXB_k), from the stage output with its gate on the other branch's auxiliary node, returns the node in every slot of the other branch whatever the pumped node does. The same bench then gave 1.400 V with the fix in four stages (design note: Pump core: auxiliary node left below its stage output), and run H 1.392 V with it in all five on the extracted core.
 
 ### NMOS bodies
 
@@ -224,7 +225,7 @@ The pump core is drawn in Magic by layout/cp_core.tcl (Pump core layout). The te
 
 ![cp_core layout](img/cp_core_layout.png)
 
-| check | result (run B) |
+| check | result (run H) |
 |---|---|
 | DRC, kit KLayout deck (antenna and density rules not run) | no violation |
 | LVS against schematic/cp_core.sch | 60 devices and 7 ports match |
@@ -240,8 +241,9 @@ The items below are open.
 
 | item | state |
 |---|---|
-| model bench CPU time | the bench takes 8 to 10 minutes of CPU at 1.08 V and 17 to 27 minutes at the corners' own supplies with the transistor rise (run M, shared cores), above the 5 and 20 minutes aimed at |
-| tolerance study | at ten times tighter tolerances every figure of the rise, regulation, unloaded and stress benches at tt, slow and fast agrees with the project's options within about half of a tenth of its row's margin (design note: Whole-circuit runs stopped with "timestep too small"). The re-enable bench has not yet been run at the tighter options. |
+| model bench CPU time | the bench takes about 4 minutes of CPU at 1.08 V and 13 to 17 minutes at the corners' own supplies, most of it the transistor rise (run H) |
+| tolerance study | the whole-circuit figures moved with the new discharge stack, the generator's idle clock gate and the shorter driver-to-core wire loads, and no whole-circuit bench has been rerun at ten times tighter tolerances since; the re-enable bench has never been run at them |
 | well junctions of the extracted core | Magic's extraction gives no capacitance or diode for NWell, nBuLay or the isolated PWell, and the schematic's ring capacitors were removed for LVS, so only the stage bench runs the kit's isolation box |
 | driver edges into the drawn core | in the whole circuit the main phases switch in 0.13 to 0.17 ns at tt and slow and in 0.13 to 0.65 ns at fast, and the auxiliary phases in 1.27 to 1.84 ns (regulation bench, tt, slow and fast, commit 2afe8c3, which prints main and auxiliary edges apart), against 2 to 4 ns in the timing bench's lumped loads, because the floating pumped nodes load a main driver with only about 0.3 pF. The stress, rise and regulation rows are met with these edges (design review, entry C5). A first attempt at a main driver with a Miller ramp set the main edges at the core to 2.27 to 2.71 ns at tt, but was not taken (design note: Main driver: edge set by a Miller ramp). |
-| CI time | every whole-circuit run takes more than 15 minutes of CPU, and the sign-off takes more than 30 minutes on 8 cores. Device evaluation is 88% of the CPU time, and a 2 ns maximum step (which stopped a run), KLU and a 0.5 or 1 ns maximum step were tried without coming near the factor of three needed (design note: Whole-circuit CPU time). |
+| backward charge at the core | the charge that flows backwards through the main transfer devices at the drawn core, the figure of the technique, has no bench yet |
+| CI time | the sign-off's simulations took 24,300 s of CPU and `.ci/run` 70 minutes on 8 cores in run H, with the longest run 1833 s, against 15,000 s, 45 minutes and 30 minutes of CPU per run (design note: Whole-circuit CPU time) |
