@@ -54,7 +54,7 @@ Figures from the sign-off run of commit 6755860 (`.ci/run` on a clean clone with
 
 Run H ended in SIGNOFF FAIL for signoff/lunboost.toml on one item: the model bench stopped at fast and 1.08 V, because its enable deck's operating point settled with a slot running and EN low, so model_vout_avg and model_yield had no value there, and the divider fault could not be judged (design note: Model bench: enable deck at fast and 1.08 V). The deck now holds the generator's idle state through its operating point, and `signoff sim signoff/lunboost.toml model --corner slow,fast --at vdd=1.08` on commit 12546be gave 4.018 and 4.015 V with a yield of 100% at both. signoff/cp_core.toml ended in SIGNOFF PASS. The logic fault was caught by sequencer_bench and the circuit fault by edge_min, as before, and the layout fault by LVS.
 
-In the stress bench the largest pair is a stage-4 PMOS at tt, a stage-5 NMOS at slow and the discharge stack at fast. In the re-enable bench it is the discharge stack at every corner, the gate of its bottom device as SOFT rises at the release. The 30 mismatch samples give a comparator offset sigma of 2.04 mV and a divider ratio sigma of 0.16% (design note: Divider memory after a discharge explains why the output sigma moved from 10.3 mV). The routed sequencer adds 2.26 uA in regulation (flow bench), which no ngspice run includes, so the IP draws about 116 uA in regulation. The crossings of the ranges are recorded in the design note on crossings, and the solver tolerance study in the design note on the whole-circuit time step; it has not been rerun since the stack, the generator's idle clock and the wire loads changed.
+In the stress bench the largest pair is a stage-4 PMOS at tt, a stage-5 NMOS at slow and the discharge stack at fast. In the re-enable bench it is the discharge stack at every corner, the gate of its bottom device as SOFT rises at the release. The 30 mismatch samples give a comparator offset sigma of 2.04 mV and a divider ratio sigma of 0.16% (design note: Divider memory after a discharge explains why the output sigma moved from 10.3 mV). The routed sequencer adds 2.26 uA in regulation (flow bench), which no ngspice run includes, so the IP draws about 116 uA in regulation. The crossings of the ranges are recorded in the design note on crossings, and the solver tolerance study in the design note on the whole-circuit time step; since the stack, the generator's idle clock and the wire loads changed it has been rerun only for the re-enable bench at tt.
 
 ## Blocks
 

@@ -242,7 +242,7 @@ The items below are open.
 | item | state |
 |---|---|
 | model bench CPU time | the bench takes about 4 minutes of CPU at 1.08 V and 13 to 17 minutes at the corners' own supplies, most of it the transistor rise (run H) |
-| tolerance study | the whole-circuit figures moved with the new discharge stack, the generator's idle clock gate and the shorter driver-to-core wire loads, and no whole-circuit bench has been rerun at ten times tighter tolerances since; the re-enable bench has never been run at them |
+| tolerance study | the whole-circuit figures moved with the new discharge stack, the generator's idle clock gate and the shorter driver-to-core wire loads; since then only the re-enable bench at tt has been rerun at ten times tighter tolerances, and its stack peak moved by 1.9 mV |
 | well junctions of the extracted core | Magic's extraction gives no capacitance or diode for NWell, nBuLay or the isolated PWell, and the schematic's ring capacitors were removed for LVS, so only the stage bench runs the kit's isolation box |
 | driver edges into the drawn core | in the whole circuit the main phases switch in 0.13 to 0.17 ns at tt and slow and in 0.13 to 0.65 ns at fast, and the auxiliary phases in 1.27 to 1.84 ns (regulation bench, tt, slow and fast, commit 2afe8c3, which prints main and auxiliary edges apart), against 2 to 4 ns in the timing bench's lumped loads, because the floating pumped nodes load a main driver with only about 0.3 pF. The stress, rise and regulation rows are met with these edges (design review, entry C5). A first attempt at a main driver with a Miller ramp set the main edges at the core to 2.27 to 2.71 ns at tt, but was not taken (design note: Main driver: edge set by a Miller ramp). |
 | backward charge at the core | the charge that flows backwards through the main transfer devices at the drawn core, the figure of the technique, has no bench yet |

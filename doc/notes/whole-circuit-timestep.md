@@ -127,3 +127,16 @@ The stress sequence at slow and fast was run with `signoff sim sweeps/tolerance.
 | stress, fast at 1.32 V | vmax_pmos_v, vmax_aux_v | 1.3138 V | 1.3148 V | 13.6 mV |
 
 The largest difference is the discharge stack's peak at slow, 4.6 mV, about half the tenth of its margin, so no compared figure counts as a fault. The tighter runs took 3010 s (rise, slow), 4240 s (stress, slow) and 3857 s (stress, fast) of CPU, against 2196, 2520 and 2431 s at the project's options.
+
+## Re-enable bench after the new discharge stack
+
+The re-enable bench, which now runs on to READY, was run at tt and 1.32 V with sweeps/tolerance.toml on commit 77d713d and compared with the sign-off run of commit 6755860, which has the same circuit.
+
+| bench, corner | figure | project options | tighter | tenth of the margin |
+|---|---|---|---|---|
+| reenable, tt at 1.32 V | vmax_v, vmax_stack_v | 1.4064 V | 1.4083 V | 4.4 mV |
+| reenable, tt at 1.32 V | vout_ready_v | 3.9928 V | 3.9928 V | 15.3 mV |
+| reenable, tt at 1.32 V | rise_us | 4.0175 us | 4.0176 us | 0.80 us |
+| reenable, tt at 1.32 V | vout_enable_v | 0.97 mV | 0.97 mV | 19.9 mV |
+
+The stack's peak moved by 1.9 mV, under half the tenth of its margin. The study has not been rerun at slow and fast, nor for the other whole-circuit benches since the discharge stack, the generator's idle clock gate and the driver-to-core wire loads changed.
