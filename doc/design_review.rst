@@ -177,3 +177,8 @@ Each entry is a case that was worked through the plan against the requirements b
      - minor
      - `make tt` builds the layout as well as the netlists and the co-simulation image.
      - `make tt` on a fresh clone with an empty HOME
+   * - R26
+     - The documents gave the timing bench's turn-off interval and edges as the product's, and one low 30-sample draw as the output sigma.
+     - minor
+     - Both name their conditions: the lumped load, and runs H and L.
+     - read

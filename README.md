@@ -34,12 +34,12 @@ Figures from the sign-off run of commit 6755860 (`.ci/run` on a clean clone with
 | DIS to EN with the enable request held (reenable_interval) | at least 20 us | 20.4 us | 20.4 us | 20.4 us | met |
 | FB less VOUT/4 at the first strobe after DIS falls (release_fb_error) | -10 to 10 mV | -0.86 mV | -0.43 mV | -0.76 mV | met |
 | VOUT at which FIRE first falls after DIS falls, 0.8 V/us ramp (release_trip) | 3.84 to 4.16 V | 3.997 V | 3.968 V | 4.063 V | met |
-| output sigma, 30 samples at 1.08 V | at most 40 mV | 7.74 mV | | | met |
+| output sigma, 30 samples at 1.08 V | at most 40 mV | 7.74 mV in run H, 12.03 mV with the comparator drawn first; 30-sample estimates move with the draw | | | met |
 | regulation at a 1.0 V supply (stretch) | 3.84 to 4.16 V | | 4.013 V | | met |
 | bias start-up, current against preset | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | met |
 | rail loop phase margin | at least 45 deg | 56.3 deg | 71.2 deg | 54.5 deg | met |
 | discharge, VOUT 20 us after DISCHG | at most 0.2 V | 32 uV | 3 uV | 0.34 mV | met |
-| turn-off interval | 1.5 to 6 ns | 3.49 to 3.71 ns | 4.27 to 4.49 ns | 2.99 to 3.27 ns | met |
+| turn-off interval at the driver outputs into the timing bench's lumped load | 1.5 to 6 ns | 3.49 to 3.71 ns | 4.27 to 4.49 ns | 2.99 to 3.27 ns | met |
 | auxiliary fall after the main mid-point | at least 0 ns | 1.59 ns | 2.19 ns | 1.13 ns | met |
 | main and auxiliary edges at the driver outputs into the lumped load, 10 to 90% | 2 to 4 ns | 2.65 to 3.17 ns | 3.22 to 3.84 ns | 2.06 to 2.61 ns | met |
 | both main phases high (rise, unloaded, stress, re-enable) | 0 ns | 0 | 0 | 0 | met |
@@ -54,7 +54,7 @@ Figures from the sign-off run of commit 6755860 (`.ci/run` on a clean clone with
 
 Run H ended in SIGNOFF FAIL for signoff/lunboost.toml on one item: the model bench stopped at fast and 1.08 V, because its enable deck's operating point settled with a slot running and EN low, so model_vout_avg and model_yield had no value there, and the divider fault could not be judged (design note: Model bench: enable deck at fast and 1.08 V). The deck now holds the generator's idle state through its operating point, and `signoff sim signoff/lunboost.toml model --corner slow,fast --at vdd=1.08` on commit 12546be gave 4.018 and 4.015 V with a yield of 100% at both. signoff/cp_core.toml ended in SIGNOFF PASS. The logic fault was caught by sequencer_bench and the circuit fault by edge_min, as before, and the layout fault by LVS.
 
-In the stress bench the largest pair is a stage-4 PMOS at tt, a stage-5 NMOS at slow and the discharge stack at fast. In the re-enable bench it is the discharge stack at every corner, the gate of its bottom device as SOFT rises at the release. The 30 mismatch samples give a comparator offset sigma of 2.04 mV and a divider ratio sigma of 0.16% (design note: Divider memory after a discharge explains why the output sigma moved from 10.3 mV). The routed sequencer adds 2.26 uA in regulation (flow bench), which no ngspice run includes, so the IP draws about 116 uA in regulation. The crossings of the ranges are recorded in the design note on crossings, and the solver tolerance study in the design note on the whole-circuit time step; since the stack, the generator's idle clock and the wire loads changed it has been rerun only for the re-enable bench at tt.
+In the stress bench the largest pair is a stage-4 PMOS at tt, a stage-5 NMOS at slow and the discharge stack at fast. In the re-enable bench it is the discharge stack at every corner, the gate of its bottom device as SOFT rises at the release. The 30 mismatch samples of run H give a comparator offset sigma of 2.04 mV and a divider ratio sigma of 0.16%. The output sigma of 30 samples moves with the draw: 7.74 mV in run H and 12.03 mV with the comparator's devices drawn first (a copy of the mismatch bench of commit cf03509, design note: Divider memory after a discharge). The routed sequencer adds 2.26 uA in regulation (flow bench), which no ngspice run includes, so the IP draws about 116 uA in regulation. The crossings of the ranges are recorded in the design note on crossings, and the solver tolerance study in the design note on the whole-circuit time step; since the stack, the generator's idle clock and the wire loads changed it has been rerun only for the re-enable bench at tt.
 
 ## Blocks
 

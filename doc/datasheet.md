@@ -22,7 +22,7 @@ The main and auxiliary phases swing between ground and VRAIL, a rail that cp_rai
 
 ### Clocking
 
-Time is divided into slots of half a CLK period (50 ns), and every CLK edge opens one. The phase generator (cp_phasegen) runs the same sequence of delays from each edge: the auxiliary phase of the previous slot returns high, its main phase falls, the turn-off interval passes, and the main phase of the new slot rises. The auxiliary phase of the new slot starts to fall once the main edge has passed its mid-point, and falls no faster than the main edge, so every main PMOS of the giving branch conducts through the edge and no transfer device conducts backwards. The delays are current-starved cells on VRAIL whose current is VREF across an rppd resistor, so the turn-off interval follows the rppd and MIM values and not the supply. Tapered drivers (cp_driver, cp_driver_aux) on VRAIL drive the phase lines DA to DD through rppd resistors, which set their 2 to 4 ns edges.
+Time is divided into slots of half a CLK period (50 ns), and every CLK edge opens one. The phase generator (cp_phasegen) runs the same sequence of delays from each edge: the auxiliary phase of the previous slot returns high, its main phase falls, the turn-off interval passes, and the main phase of the new slot rises. The auxiliary phase of the new slot starts to fall once the main edge has passed its mid-point, and falls no faster than the main edge, so every main PMOS of the giving branch conducts through the edge and no transfer device conducts backwards. The delays are current-starved cells on VRAIL whose current is VREF across an rppd resistor, so the turn-off interval follows the rppd and MIM values and not the supply. Tapered drivers (cp_driver, cp_driver_aux) on VRAIL drive the phase lines DA to DD through rppd resistors, which set 2 to 4 ns edges into the timing bench's lumped load. At the drawn core the edges are much faster (pending row core_driver_edges).
 
 ### Regulation
 
@@ -97,6 +97,7 @@ The figures below come from the runs in this table.
 |---|---|---|
 | H | the sign-off run of commit 6755860 (`.ci/run` on a clean clone), SIGNOFF PASS for signoff/cp_core.toml and SIGNOFF FAIL for signoff/lunboost.toml on the model bench at fast and 1.08 V only | extracted core, other blocks schematic with estimated wire loads, sequencer co-simulated in the rise, stress and re-enable benches |
 | K | `signoff sim signoff/lunboost.toml model --corner slow,fast --at vdd=1.08 -j 2` of commit 12546be, after the model's enable deck was mended | as run H |
+| L | a copy of the mismatch bench of commit cf03509 with the comparator's devices ahead of the discharge stack in the deck, so that they draw their mismatch first, 30 samples at tt and 1.08 V (design note: Divider memory after a discharge) | as in the mismatch bench: divider, discharge stack and comparator, schematic |
 
 Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), at the supply that a row names where it sets its own. Rows marked model come from the Python model (1).
 
@@ -111,7 +112,7 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (f
 | core_unloaded | same, core alone (signoff/cp_core.toml) | at least 4.5 V | 5.672 V | 5.733 V | 5.578 V | H |
 | unloaded_delivery | rise of the unloaded output above its 4.0 V preset, 1.08 V | at least 0.5 V | 1.61 V | 1.64 V | 1.54 V | H |
 | stress | largest MOS terminal pair in the core and the discharge stack, 1.32 V | at most 1.45 V | 1.392 V | 1.370 V | 1.390 V | H |
-| sigma | output sigma under mismatch, no trim, 30 samples, 1.08 V | at most 40 mV | 7.74 mV | | | H |
+| sigma | output sigma under mismatch, no trim, 30 samples, 1.08 V | at most 40 mV | 7.74 mV in run H, 12.03 mV with the comparator drawn first; 30-sample estimates move with the draw | | | H, L |
 | low_supply (stretch) | average output at a 1.0 V supply | 3.84 to 4.16 V | | 4.013 V | | H |
 | divider_current | divider current in regulation | at most 1 uA | 0.571 uA | 0.417 uA | 0.877 uA | H |
 | divider_current_discharge | divider current with DIS held after a discharge | at most 1 uA | below 1 nA | below 1 nA | below 1 nA | H |
@@ -120,7 +121,7 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (f
 | release_trip | VOUT at which FIRE first falls after DIS falls, 0.8 V/us ramp | 3.84 to 4.16 V | 3.997 V | 3.968 V | 4.063 V | H |
 | bias_startup | bias current from all-zero nodes against its preset | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | H |
 | rail_stability | rail loop phase margin, lower of light and full load | at least 45 deg | 56.3 deg | 71.2 deg | 54.5 deg | H |
-| turnoff_min, turnoff_max | turn-off interval at the driver outputs | 1.5 to 6 ns | 3.49 to 3.71 ns | 4.27 to 4.49 ns | 2.99 to 3.27 ns | H |
+| turnoff_min, turnoff_max | turn-off interval at the driver outputs into the timing bench's lumped load | 1.5 to 6 ns | 3.49 to 3.71 ns | 4.27 to 4.49 ns | 2.99 to 3.27 ns | H |
 | aux_overlap | auxiliary fall after the main mid-point | at least 0 ns | 1.59 ns | 2.19 ns | 1.13 ns | H |
 | edge_min, edge_max | main and auxiliary edges at the driver outputs into the lumped load, 10 to 90% | 2 to 4 ns | 2.65 to 3.17 ns | 3.22 to 3.84 ns | 2.06 to 2.61 ns | H |
 | branch_exclusive_rise, _unloaded, _stress, _reenable | both main phases high | 0 ns | 0 | 0 | 0 | H |
@@ -144,7 +145,9 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (f
 Notes to the table:
 1. The model (Lunboost behavioural model document) takes every parameter from block benches of the same run and corner: the extracted core held at 2 to 5 V, driven by its drivers and rail from sources with the phase generator's timing, the idle pump at enable, the divider, the comparator, 16 mismatch samples, and a .noise estimate of the comparator noise. Its ripple at the corners' own supplies (66.5, 60.8 and 64.6 mV) is 9 to 16% above the transistor ripple of run G.
 
-In run H the well junctions of the core reached 0.90 to 1.02 V of forward bias during power-up and the rise (stress bench, vfwd_v). In the stress bench the largest pair is a stage-4 PMOS at tt, a stage-5 NMOS at slow and the discharge stack at fast, and in the re-enable bench the discharge stack at every corner (the gate of its bottom device as SOFT rises at the release). The mismatch bench gave an output sigma of 7.74 mV in run H, against 10.3 mV before the discharge stack changed, because the comparator draws its random offset after the stack's devices in the deck (design note: Divider memory after a discharge). The sequencer adds 2.26 uA at 1.2 V in regulation (flow bench, simulated activity of the routed netlist), which no ngspice run includes, so the supply current of the whole IP is about 116 uA.
+At the drawn core the main edges are much faster (pending row core_driver_edges), so the interval at the core's phase lines is close to the delay line's full mid-to-mid delay, and in the whole circuit it exceeds 6 ns at tt and slow.
+
+In run H the well junctions of the core reached 0.90 to 1.02 V of forward bias during power-up and the rise (stress bench, vfwd_v). In the stress bench the largest pair is a stage-4 PMOS at tt, a stage-5 NMOS at slow and the discharge stack at fast, and in the re-enable bench the discharge stack at every corner (the gate of its bottom device as SOFT rises at the release). The output sigma of 30 samples moves with the draw: 7.74 mV in run H and 12.03 mV with the comparator's devices drawn first (run L, design note: Divider memory after a discharge). The sequencer adds 2.26 uA at 1.2 V in regulation (flow bench, simulated activity of the routed netlist), which no ngspice run includes, so the supply current of the whole IP is about 116 uA.
 
 ![Output in regulation at tt](img/regulation.png)
 
@@ -182,8 +185,8 @@ The published pump used 65 nm 2.5 V devices at 1.8 V, four stages, 2 pF pumping 
 | auxiliary capacitor Cs | 25 fF | 73.5 fF, 7 x 7 um | kick of 0.75 to 0.85 of the rail |
 | auxiliary restore | one PMOS per auxiliary node | two, the second gated by the other branch | auxiliary node left low (review entry C2) |
 | NMOS bodies | twin-well and deep-NWell test chips | isolated PWell per stage, on the stage input | one stage step per body |
-| turn-off interval | 2 ns | 3 ns typical, 1.5 to 6 ns | spread of the on-chip delay line |
-| clock edges | about 2 ns | 2 to 4 ns, set by rppd | the auxiliary edge must overlap the main edge at every corner |
+| turn-off interval | 2 ns | 3 ns typical into the timing bench's load, longer at the drawn core | spread of the on-chip delay line |
+| clock edges | about 2 ns | 2 to 4 ns into the timing bench's load, set by rppd; much faster at the drawn core | the auxiliary edge must overlap the main edge at every corner |
 | four-phase clock | off chip | current-starved delay line on chip | on-chip generator, future work in the thesis |
 | regulation | none | skip mode, latched comparator | 4.0 V program voltage |
 
@@ -217,7 +220,7 @@ In the discharge stack, the four upper devices and the bypass device sit in isol
 
 ### Current-starved delay line
 
-The published pump took its four phases from outside, and its turn-off interval was 2 ns. Here a delay line on VRAIL sets it. Current-starved cells on the constant-gm bias followed its current, which moves from 1.0 to 4.4 uA over the corners, and gave 0.31 to 10.2 ns (design review, entry C1). The cells now take twice a VREF/R current (an rppd of about 370 kOhm, 2.7 uA at tt), so each delay follows the rppd and MIM values, which move by about 10% each. The typical interval is 3 ns so that the fast corner keeps at least 1.5 ns (design review, entry R16, and design note: Phase generator: turn-off interval across corners).
+The published pump took its four phases from outside, and its turn-off interval was 2 ns. Here a delay line on VRAIL sets it. Current-starved cells on the constant-gm bias followed its current, which moves from 1.0 to 4.4 uA over the corners, and gave 0.31 to 10.2 ns (design review, entry C1). The cells now take twice a VREF/R current (an rppd of about 370 kOhm, 2.7 uA at tt), so each delay follows the rppd and MIM values, which move by about 10% each. The typical interval into the timing bench's load is 3 ns so that the fast corner keeps at least 1.5 ns (design review, entry R16, and design note: Phase generator: turn-off interval across corners).
 
 ## Layout
 
